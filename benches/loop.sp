@@ -1,0 +1,62 @@
+lingm loop: each V-I unit's phase margin by Tian's double injection at the a-fb junction
+.param cload=0.2p
+.param vdiff=0
+Vdd vdd 0 {vdd}
+Vbsup bsup 0 {vdd}
+Iref bsup ibias 100n
+Ven ens 0 {vdig}
+Ren ens en 1k
+Vcm cms 0 0.5
+Rcm cms vcm 10k
+Vsp sp 0 {0.5+vdiff/2}
+Vsn sn 0 {0.5-vdiff/2}
+Rsp sp inp 10k
+Rsn sn inn 10k
+
+* DUT AS GM_CORE, WITH EACH LOOP OPENED FOR INJECTION
+* The probe keeps M1's gate on node a, so the node a pole is seen as in closed loop.
+X1 vdd 0 ibias en en_b nb pb bias_tree
+X2 vdd 0 vcm pb en en_b vref gpq gnq batt_bias
+XU1 vdd 0 inp fb1 a1 vref nb en en_b gp1 gn1 gcas1 vi_unit
+XU2 vdd 0 inn fb2 a2 vref nb en en_b gp2 gn2 gcas2 vi_unit
+XO vdd 0 gp1 gn1 gcas1 gp2 gn2 gcas2 outp outn out_mirror
+Vprobe1 a1 fb1 dc 0 ac 0
+Iprobe1 0 a1 dc 0 ac 0
+Vprobe2 a2 fb2 dc 0 ac 0
+Iprobe2 0 a2 dc 0 ac 0
+
+* LOADS
+XRLP1 outp lp1 0 rhigh w=1.4u l=48.4u b=0
+XRLP2 lp1 lp2 0 rhigh w=1.4u l=48.4u b=0
+XRLP3 lp2 lp3 0 rhigh w=1.4u l=48.4u b=0
+XRLP4 lp3 cms 0 rhigh w=1.4u l=48.4u b=0
+CLP outp 0 {cload}
+XRLN1 outn ln1 0 rhigh w=1.4u l=48.4u b=0
+XRLN2 ln1 ln2 0 rhigh w=1.4u l=48.4u b=0
+XRLN3 ln2 ln3 0 rhigh w=1.4u l=48.4u b=0
+XRLN4 ln3 cms 0 rhigh w=1.4u l=48.4u b=0
+CLN outn 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+* vd = 0 and both peaks of a 200 mVpp input, because loop gain follows the battery current
+let case = 0
+foreach vd 0 0.1 -0.1
+  alterparam vdiff=$vd
+  reset
+  let case = case + 1
+  set k = "$&case"
+  foreach unit 1 2
+    alter @vprobe{$unit}[acmag] = 1
+    ac dec 40 1k 100meg
+    wrdata loop_k{$k}_u{$unit}_voltage.txt v(a{$unit}) v(fb{$unit})
+    alter @vprobe{$unit}[acmag] = 0
+    alter @iprobe{$unit}[acmag] = 1
+    ac dec 40 1k 100meg
+    wrdata loop_k{$k}_u{$unit}_current.txt i(vprobe{$unit})
+    alter @iprobe{$unit}[acmag] = 0
+  end
+end
+.endc
+.end

@@ -1,5 +1,5 @@
 CONFIG := signoff/lingm.toml
-BENCHES := func thd thd300 ac wake power pd offset loop bias
+BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test unit signoff crossings clean

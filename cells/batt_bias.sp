@@ -13,7 +13,7 @@ XRB4 rb3 vss vss rhigh w=1.4u l=48.4u b=0
 * I_Q DIODE AND COPY
 XMPQ gpq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; sized as MPB
 XMPG gcasq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; sized as MPB
-XMXQ gcasq gcasq gnq vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; level shift as MX in vi_unit
+XMXQ gcasq gcasq gnq vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; level shift as MX in vi_unit
 XMNG gnq gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; sized as MNB
 
 * REPLICA BATTERY
@@ -23,7 +23,7 @@ XRR2 rr1 rr2 vss rhigh w=1.4u l=48.4u b=0
 XRR3 rr2 rr3 vss rhigh w=1.4u l=48.4u b=0
 XRR4 rr3 vcm vss rhigh w=1.4u l=48.4u b=0
 XMNR nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; sized as MNB
-XMKR vcm gcasq nrd vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; cascode as MKB, so the vcm pin carries only mismatch current
+XMKR vcm gcasq nrd vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; cascode as MKB, so the vcm pin carries only mismatch current
 
 * POWER DOWN
 XMSPQ gpq en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, en above vdd keeps it off

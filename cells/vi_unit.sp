@@ -3,7 +3,7 @@
 * AMPLIFIER
 XM1 d1 fb tail vss sg13_lv_nmos w=2u l=15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; long and narrow so V_GS1 keeps M2 saturated under gp
 XM2 gp vref tail vss sg13_lv_nmos w=2u l=15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 30 um2 a side for 1 mV sigma
-XM3 d1 d1 vdd vdd sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; 12 um2, V_SG3 near V_SG of MPB
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; 12 um2, V_SG3 near V_SG of MPB for low systematic offset
 XM4 gp d1 vdd vdd sg13_lv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5a ts nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; four exact copies of the nb diode for 0.4 uA, since W ratios are off in weak inversion
 XM5b ts nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -13,11 +13,11 @@ XM5d ts nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 * BATTERY
 XMPB a gp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; weak inversion at 0.75 uA, 64 um2 for copy matching
 XMNB nbd gn vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; weak inversion, 48 um2 for copy matching
-XMKB in gcas nbd vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; cascode as MX, holds MNB's drain at gn
+XMKB in gcas nbd vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; cascode as MX, holds MNB's drain at gn
 
 * GATE DRIVER
 XMPC gcas gp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; copy of MPB
-XMX gcas gcas gn vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u          ; level shift so MPC's drain sits near v(a)
+XMX gcas gcas gn vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; level shift so MPC's drain sits near v(a)
 XMNC gn gn vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; diode sized as MNB
 
 * R BETWEEN A AND IN
@@ -27,7 +27,7 @@ XR3 r2 r3 vss rhigh w=1.4u l=48.4u b=0
 XR4 r3 in vss rhigh w=1.4u l=48.4u b=0
 
 * DOMINANT POLE
-XCc gp vdd cap_cmim w=20u l=20u
+XCc gp vdd cap_cmim w=20u l=20u                      ; about 0.6 pF, crossover near 0.8 MHz at tt
 
 * POWER DOWN
 XMST tail en ts vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; series with the tail, so the off tail leaks through a stack

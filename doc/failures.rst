@@ -54,8 +54,8 @@ Gain of -0.48 dB at slow MOS with low R
 At ss, 0.8 V and 0 C with bcs resistors, I_Q is high while V_GS is high too,
 and MX lifted MPC's drain to 0.65 V, leaving MPC 0.15 V of V_SD against 0.21 V
 for MPB. MX and the cascodes were widened from 1.5u/8u to 3u/8u, which lowers
-gcas by about 50 mV. The gain at that crossing is now -0.34 dB. This crossing is
-run by hand outside CI (slow MOS with the bcs resistor corner).
+gcas by about 50 mV. The gain at that crossing is now -0.34 dB. The crossing
+stays in CI as the project's corner slow_lowr.
 
 Loop gain below its budget (recorded attempts)
 ----------------------------------------------

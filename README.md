@@ -43,7 +43,41 @@ doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are those of the sign-off run made by `bash .ci/run` on a clean
+clone of commit ba62952 (2026-12-24, signoff 1.6c), copied from its
+spec/values.csv. Every figure comes from the schematic, with junction areas and
+estimated wire loads; no layout is drawn yet, so thd and bandwidth, which the
+specification holds on the extracted core, are judged on the schematic for now.
+The corners tt, slow and fast are the specification's; slow_lowr (ss, 0.8 V,
+0 C, low resistors) and fast_lowv (ff, 0.8 V, 70 C, high resistors) are the
+project's own crossings of the specification's ranges. The offset cell gives the
+mean less and plus three sigmas of 30 seeded runs; phase margin is the smallest
+over both units, vd = 0 and ±100 mV, and both loads. The last line of the run
+was `SIGNOFF OPEN`: every failing item is in signoff/pending.
+
+| row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | ±0.5 | dB | -0.126 |  |  |  |  | met, schematic |
+| function | ±0.5 | dB | -0.126 | -0.212 | -0.149 | -0.337 | -0.145 | met, schematic |
+| thd | ≤ -36 | dB | -58.0 | -56.5 | -57.2 | -57.4 | -53.2 | met, schematic |
+| gain | ±0.5 | dB | -0.115 | -0.196 | -0.135 | -0.315 | -0.127 | met, schematic |
+| bandwidth | ≥ 250 | kHz | 804.4 | 932.9 | 581.4 | 782.3 | 696.2 | met, schematic |
+| settle | ≤ 25 | us | 4.38 | 5.05 | 4.23 | 5.29 | 3.78 | met, schematic |
+| power | ≤ 8 | uW | 5.11 |  |  |  |  | met, schematic |
+| idd_off | ≤ 20 | nA |  |  | 12.4 |  |  | met, schematic |
+| offset | ±15 (3σ, 30 runs) | mV | -11.40 / 11.25 |  |  |  |  | met, schematic |
+| phase_margin | ≥ 45 | deg | 67.0 | 61.0 | 75.3 | 72.5 | 68.0 | met, schematic |
+| wake_fast | ≤ 8 (stretch) | us | 4.38 | 5.05 | 4.23 | 5.29 | 3.78 | met, schematic |
+| thd_300mv | ≤ -40 (stretch) | dB | -50.9 | -49.5 | -49.5 | -47.0 | -46.2 | met, schematic |
+| battery_voltage | 85 to 115 (own) | mV | 99.7 | 100.8 | 96.9 | 90.1 | 106.6 | met, schematic |
+| headroom_m2 | ≥ 100 (own) | mV | 177.7 | 115.9 | 240.5 | 106.3 | 159.1 | met, schematic |
+| headroom_m1 | ≥ 100 (own) | mV | 190.0 | 117.6 | 273.2 | 127.9 | 166.6 | met, schematic |
+| model_wake | ≤ 15 | % |  |  |  |  |  | not built, pending |
+| seq_bench | 0 failures | |  |  |  |  |  | not built, pending |
+| seq_reset | 0 unknown | |  |  |  |  |  | not built, pending |
+| flow_violations | 0 | |  |  |  |  |  | not built, pending |
+| slack_slow | ≥ 0 | ns |  |  |  |  |  | not built, pending |
+| slack_fast | ≥ 0 | ns |  |  |  |  |  | not built, pending |
 
 ## Sign-off
 

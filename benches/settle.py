@@ -1,0 +1,79 @@
+"""Wake settling of outp from the wake bench's two runs (vd = +100 mV and -100 mV).
+
+Each run is judged on its own: the final outp - vcm must lie in the gain window
+around the expected step, or the run reports its whole length, so a dead or
+inverted output never passes. Otherwise the settling time is the last moment
+outp lies outside the 1 % band around its final value, counted from the enable
+edge. The worse run is printed as settle_us.
+"""
+
+import argparse
+import os
+
+import numpy as np
+
+STEP = 0.1          # expected outp - vcm, V
+BAND = 0.01 * STEP  # 1 % of the step
+GAIN_WINDOW_DB = 0.5
+VCM = 0.5
+FINAL_SPAN = 5e-6   # averaged for the final value
+
+
+def read_waveform(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 2:
+        raise ValueError(f"{path}: expected two columns of time and v(outp)")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    time, value = data[:, 0], data[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    return time, value
+
+
+def settle_time(time, value, sign, ton):
+    """Seconds from ton until outp stays within the band, or the run length if the step is wrong."""
+    run_length = time[-1] - ton
+    if time[-1] - FINAL_SPAN <= ton:
+        raise ValueError("the run is too short for a final value")
+    tail = time >= time[-1] - FINAL_SPAN
+    final = np.trapezoid(value[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    step = sign * (final - VCM)
+    low = STEP * 10 ** (-GAIN_WINDOW_DB / 20)
+    high = STEP * 10 ** (GAIN_WINDOW_DB / 20)
+    if not low <= step <= high:
+        return run_length
+    outside = np.abs(value - final) > BAND
+    after = time >= ton
+    late = np.nonzero(outside & after)[0]
+    if late.size == 0:
+        return 0.0
+    k = late[-1]
+    if k == len(time) - 1:
+        return run_length
+    # the band edge lies between sample k (outside) and k + 1 (inside)
+    d0 = abs(value[k] - final) - BAND
+    d1 = abs(value[k + 1] - final) - BAND
+    crossing = time[k] + (time[k + 1] - time[k]) * d0 / (d0 - d1)
+    return max(crossing - ton, 0.0)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ton", type=float, required=True, help="enable edge, s")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+
+    worst = 0.0
+    for name, sign in (("pos", 1), ("neg", -1)):
+        time, value = read_waveform(os.path.join(folder, f"wake_{name}.txt"))
+        settle = settle_time(time, value, sign, args.ton) * 1e6
+        print(f"settle_{name}_us = {settle:.4f}")
+        worst = max(worst, settle)
+    print(f"settle_us = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import settle  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "settle.py")
+TON = 1e-6
+TIME = np.linspace(0, 61e-6, 6101)
+
+
+def wake(step, tau):
+    """outp at vcm until the enable edge, then an exponential step towards vcm + step."""
+    rise = 1 - np.exp(-np.clip(TIME - TON, 0, None) / tau)
+    return 0.5 + step * rise
+
+
+def write(folder, name, value):
+    np.savetxt(os.path.join(folder, f"wake_{name}.txt"), np.column_stack([TIME, value]))
+
+
+def run_script(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT, "--ton", "1e-6"], env=env, capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def test_exponential_settles_in_tau_ln_100():
+    # 1 % of the step remains after tau ln(100) = 4.605 tau
+    assert settle.settle_time(TIME, wake(0.1, 1e-6), 1, TON) == pytest.approx(4.605e-6, rel=0.01)
+
+
+def test_twice_the_time_constant_doubles_the_settling():
+    one = settle.settle_time(TIME, wake(0.1, 1e-6), 1, TON)
+    two = settle.settle_time(TIME, wake(0.1, 2e-6), 1, TON)
+    assert two == pytest.approx(2 * one, rel=0.01)
+
+
+def test_negative_step_with_negative_sign():
+    assert settle.settle_time(TIME, wake(-0.1, 1e-6), -1, TON) == pytest.approx(4.605e-6, rel=0.01)
+
+
+def test_dead_output_reports_the_run_length():
+    flat = 0.5 * np.ones_like(TIME)
+    assert settle.settle_time(TIME, flat, 1, TON) == pytest.approx(60e-6)
+
+
+def test_inverted_output_reports_the_run_length():
+    assert settle.settle_time(TIME, wake(-0.1, 1e-6), 1, TON) == pytest.approx(60e-6)
+
+
+def test_gain_outside_half_a_db_reports_the_run_length():
+    assert settle.settle_time(TIME, wake(0.09, 1e-6), 1, TON) == pytest.approx(60e-6)
+    assert settle.settle_time(TIME, wake(0.097, 1e-6), 1, TON) < 10e-6
+
+
+@pytest.mark.parametrize("slow_run", ["pos", "neg"])
+def test_script_prints_the_slower_run(tmp_path, slow_run):
+    taus = {"pos": 1e-6, "neg": 1e-6}
+    taus[slow_run] = 3e-6
+    write(tmp_path, "pos", wake(0.1, taus["pos"]))
+    write(tmp_path, "neg", wake(-0.1, taus["neg"]))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_us"] == pytest.approx(3 * 4.605, rel=0.01)
+    assert values[f"settle_{slow_run}_us"] == values["settle_us"]
+
+
+def test_script_fails_on_missing_run(tmp_path):
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+
+
+def test_script_fails_on_garbled_run(tmp_path):
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    (tmp_path / "wake_neg.txt").write_text("0 0.5\n1e-6 oops\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout

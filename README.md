@@ -79,6 +79,16 @@ was `SIGNOFF OPEN`: every failing item is in signoff/pending.
 | slack_slow | ≥ 0 | ns |  |  |  |  |  | not built, pending |
 | slack_fast | ≥ 0 | ns |  |  |  |  |  | not built, pending |
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of
+the project, and the row named must then fail.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| crossed_outputs | out_mirror's output ports swapped, so outp carries -vd/R | function_tt (gain printed as failing when outp is not within 45 degrees of vd) |
+| gp_switch_polarity | gp's pull-up gated by en_b, so both units stay dead when enabled | settle (the run length is printed when outp - vcm misses the gain window) |
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines

@@ -2,7 +2,7 @@ CONFIG := signoff/lingm.toml
 BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff crossings clean
+.PHONY: all test unit signoff offset-sweep clean
 
 all:
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -17,10 +17,9 @@ signoff:
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
-	@for corner in slow fast; do for bench in func wake pd loop; do \
-		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+# 300 seeded mismatch runs of the offset bench, longer than CI; its result is kept in the design note
+offset-sweep:
+	signoff sim $(CONFIG) offset --corner tt --samples 300
 
 clean:
 	rm -rf build spec

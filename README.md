@@ -102,4 +102,5 @@ signoff/pending, which is printed before every run.
     make         # every bench at the typical corner, with its figures
     make test    # what CI runs: the script tests, then signoff run on each configuration
 
-`make crossings` runs the short benches at slow and fast outside CI.
+`make offset-sweep` runs 300 seeded mismatch runs of the offset bench, longer
+than CI allows; its last result is kept in the design note.

@@ -1,17 +1,9 @@
 lingm loop: each V-I unit's phase margin by Tian's double injection at the a-fb junction
-.param cload=0.2p
+.param cload=0.2p enable_low={vdig} ton=1u
 .param vdiff=0
-Vdd vdd 0 {vdd}
-Vbsup bsup 0 {vdd}
-Iref bsup ibias 100n
-Ven ens 0 {vdig}
-Ren ens en 1k
-Vcm cms 0 0.5
-Rcm cms vcm 10k
 Vsp sp 0 {0.5+vdiff/2}
 Vsn sn 0 {0.5-vdiff/2}
-Rsp sp inp 10k
-Rsn sn inn 10k
+.include $ROOT/benches/lingm_sources.inc
 
 * DUT AS GM_CORE, WITH EACH LOOP OPENED FOR INJECTION
 * The probe keeps M1's gate on node a, so the node a pole is seen as in closed loop.
@@ -24,18 +16,6 @@ Vprobe1 a1 fb1 dc 0 ac 0
 Iprobe1 0 a1 dc 0 ac 0
 Vprobe2 a2 fb2 dc 0 ac 0
 Iprobe2 0 a2 dc 0 ac 0
-
-* LOADS
-XRLP1 outp lp1 0 rhigh w=1.4u l=48.4u b=0
-XRLP2 lp1 lp2 0 rhigh w=1.4u l=48.4u b=0
-XRLP3 lp2 lp3 0 rhigh w=1.4u l=48.4u b=0
-XRLP4 lp3 cms 0 rhigh w=1.4u l=48.4u b=0
-CLP outp 0 {cload}
-XRLN1 outn ln1 0 rhigh w=1.4u l=48.4u b=0
-XRLN2 ln1 ln2 0 rhigh w=1.4u l=48.4u b=0
-XRLN3 ln2 ln3 0 rhigh w=1.4u l=48.4u b=0
-XRLN4 ln3 cms 0 rhigh w=1.4u l=48.4u b=0
-CLN outn 0 {cload}
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ XCc gp vdd cap_cmim w=20u l=20u                      ; about 0.6 pF, crossover n
 * POWER DOWN
 XMST tail en ts vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; series with the tail, so the off tail leaks through a stack
 XMSP gp en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; L = 1 um to keep its off leakage low
-XMSN gn en_b vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN gn en_b vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; as MSP
 
 * WIRE ESTIMATES
 Cw_a a vss 5f

@@ -91,8 +91,8 @@ the project, and the row named must then fail.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the design machines
-under /opt/signoff, not part of this repository), ngspice 45 and the IHP
+The project needs the `signoff` command (installed on the design machines,
+not part of this repository), ngspice 45 and the IHP
 SG13G2 PDK under `$PDK_ROOT`. `signoff` runs the benches in benches/ at the
 corners of signoff/lingm.limits.toml, a copy of the locked specification, and
 holds each figure to its limit. Only `SIGNOFF PASS` on its last line is signed

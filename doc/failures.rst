@@ -79,3 +79,6 @@ Bench errors
 - The first bias bench timed vref's settling from both edges of the 1 % band;
   vref never overshoots, so one measure found nothing and voided the run. It
   now times the last crossing of the deviation from the final value.
+- The gp_switch_polarity fault patch was cut before a comment beside MSN
+  changed, so its context no longer matched and the fault check failed in CI
+  with a rejected hunk. The patch was cut again from the current vi_unit.

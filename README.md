@@ -44,7 +44,7 @@ doc/design_review.rst and the failures met on the way in doc/failures.rst.
 ## Results
 
 The figures below are those of the sign-off run made by `bash .ci/run` on a clean
-clone of commit ba62952 (2026-12-24, signoff 1.6c), copied from its
+clone of commit 63f41b4 (2026-12-24, signoff 1.6c), copied from its
 spec/values.csv. Every figure comes from the schematic, with junction areas and
 estimated wire loads; no layout is drawn yet, so thd and bandwidth, which the
 specification holds on the extracted core, are judged on the schematic for now.
@@ -65,7 +65,7 @@ was `SIGNOFF OPEN`: every failing item is in signoff/pending.
 | settle | ≤ 25 | us | 4.38 | 5.05 | 4.23 | 5.29 | 3.78 | met, schematic |
 | power | ≤ 8 | uW | 5.11 |  |  |  |  | met, schematic |
 | idd_off | ≤ 20 | nA |  |  | 12.4 |  |  | met, schematic |
-| offset | ±15 (3σ, 30 runs) | mV | -11.40 / 11.25 |  |  |  |  | met, schematic |
+| offset | ±15 (3σ, 30 runs) | mV | -9.87 / 8.28 |  |  |  |  | met, schematic |
 | phase_margin | ≥ 45 | deg | 67.0 | 61.0 | 75.3 | 72.5 | 68.0 | met, schematic |
 | wake_fast | ≤ 8 (stretch) | us | 4.38 | 5.05 | 4.23 | 5.29 | 3.78 | met, schematic |
 | thd_300mv | ≤ -40 (stretch) | dB | -50.9 | -49.5 | -49.5 | -47.0 | -46.2 | met, schematic |
@@ -73,9 +73,9 @@ was `SIGNOFF OPEN`: every failing item is in signoff/pending.
 | headroom_m2 | ≥ 100 (own) | mV | 177.7 | 115.9 | 240.5 | 106.3 | 159.1 | met, schematic |
 | headroom_m1 | ≥ 100 (own) | mV | 190.0 | 117.6 | 273.2 | 127.9 | 166.6 | met, schematic |
 | model_wake | ≤ 15 | % |  |  |  |  |  | not built, pending |
-| seq_bench | 0 failures | |  |  |  |  |  | not built, pending |
-| seq_reset | 0 unknown | |  |  |  |  |  | not built, pending |
-| flow_violations | 0 | |  |  |  |  |  | not built, pending |
+| seq_bench | 0 failures |  |  |  |  |  |  | not built, pending |
+| seq_reset | 0 unknown |  |  |  |  |  |  | not built, pending |
+| flow_violations | 0 |  |  |  |  |  |  | not built, pending |
 | slack_slow | ≥ 0 | ns |  |  |  |  |  | not built, pending |
 | slack_fast | ≥ 0 | ns |  |  |  |  |  | not built, pending |
 

@@ -60,7 +60,7 @@ stays in CI as the project's corner slow_lowr.
 Loop gain below its budget (recorded attempts)
 ----------------------------------------------
 
-The plan budgets 36 dB of loop gain at 10 kHz; the units reach 28 to 31 dB.
+The plan budgets 36 dB of loop gain at 10 kHz; the units reach 27 to 31 dB.
 
 - Attempt 1: M3 and M4 from 4u/3u to 6u/6u for more output resistance at gp.
   The loop gain did not move (the output resistance is set by M2 and the gp

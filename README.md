@@ -44,7 +44,7 @@ doc/design_review.rst and the failures met on the way in doc/failures.rst.
 ## Results
 
 The figures below are those of the sign-off run made by `bash .ci/run` on a clean
-clone of commit ff9520b (2026-12-24, signoff 1.6c, 34 s with installs), copied from its
+clone of commit 3dae91a (2026-12-24, signoff 1.6c, 30 s with installs), copied from its
 spec/values.csv. Every figure comes from the schematic, with junction areas and
 estimated wire loads; no layout is drawn yet, so thd and bandwidth, which the
 specification holds on the extracted core, are judged on the schematic for now.

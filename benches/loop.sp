@@ -5,13 +5,13 @@ Vsp sp 0 {0.5+vdiff/2}
 Vsn sn 0 {0.5-vdiff/2}
 .include $ROOT/benches/lingm_sources.inc
 
-* DUT AS GM_CORE, WITH EACH LOOP OPENED FOR INJECTION
-* The probe keeps M1's gate on node a, so the node a pole is seen as in closed loop.
+* DUT WITH EACH LOOP OPENED FOR INJECTION
+* gm_core brings a and fb of each unit out, so the probes sit between them and M1's
+* gate stays on node a, as in closed loop.
+.include $ROOT/cells/gm_core.sp
 X1 vdd 0 ibias en en_b nb pb bias_tree
 X2 vdd 0 vcm pb en en_b vref gpq gnq batt_bias
-XU1 vdd 0 inp fb1 a1 vref nb en en_b gp1 gn1 gcas1 vi_unit
-XU2 vdd 0 inn fb2 a2 vref nb en en_b gp2 gn2 gcas2 vi_unit
-XO vdd 0 gp1 gn1 gcas1 gp2 gn2 gcas2 outp outn out_mirror
+X3 vdd 0 inp inn a1 fb1 a2 fb2 vref nb en en_b outp outn gm_core
 Vprobe1 a1 fb1 dc 0 ac 0
 Iprobe1 0 a1 dc 0 ac 0
 Vprobe2 a2 fb2 dc 0 ac 0

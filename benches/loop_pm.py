@@ -1,10 +1,3 @@
-"""Phase margin of each V-I unit's loop from the loop bench's double-injection data.
-
-Tian's double injection gives the voltage and current return ratios at the probe,
-T_v = -v(a)/v(fb) with the series source and T_i = (1 - i)/i with the shunt source,
-and the loop gain T = (T_v T_i - 1)/(T_v + T_i + 2).
-"""
-
 import glob
 import os
 import re

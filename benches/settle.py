@@ -1,12 +1,3 @@
-"""Wake settling of outp from the wake bench's two runs (vd = +100 mV and -100 mV).
-
-Each run is judged on its own: the final outp - vcm must lie in the gain window
-around the expected step, or the run reports its whole length, so a dead or
-inverted output never passes. Otherwise the settling time is the last moment
-outp lies outside the 1 % band around its final value, counted from the enable
-edge. The worse run is printed as settle_us.
-"""
-
 import argparse
 import os
 
@@ -15,8 +6,14 @@ import numpy as np
 STEP = 0.1          # expected outp - vcm, V
 BAND = 0.01 * STEP  # 1 % of the step
 GAIN_WINDOW_DB = 0.5
+OFFSET_LIMIT = 0.015
 VCM = 0.5
 FINAL_SPAN = 5e-6   # averaged for the final value
+
+# A part within the gain and offset limits ends anywhere in this window; a dead
+# output (near 0) or an inverted one (near -STEP) lies outside it.
+STEP_LOW = STEP * 10 ** (-GAIN_WINDOW_DB / 20) - OFFSET_LIMIT
+STEP_HIGH = STEP * 10 ** (GAIN_WINDOW_DB / 20) + OFFSET_LIMIT
 
 
 def read_waveform(path):
@@ -31,17 +28,19 @@ def read_waveform(path):
     return time, value
 
 
-def settle_time(time, value, sign, ton):
-    """Seconds from ton until outp stays within the band, or the run length if the step is wrong."""
-    run_length = time[-1] - ton
+def final_value(time, value, ton):
     if time[-1] - FINAL_SPAN <= ton:
         raise ValueError("the run is too short for a final value")
     tail = time >= time[-1] - FINAL_SPAN
-    final = np.trapezoid(value[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    return np.trapezoid(value[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+
+
+def settle_time(time, value, sign, ton):
+    """Seconds from ton until outp stays within the band, or the run length if the step is wrong."""
+    run_length = time[-1] - ton
+    final = final_value(time, value, ton)
     step = sign * (final - VCM)
-    low = STEP * 10 ** (-GAIN_WINDOW_DB / 20)
-    high = STEP * 10 ** (GAIN_WINDOW_DB / 20)
-    if not low <= step <= high:
+    if not STEP_LOW <= step <= STEP_HIGH:
         return run_length
     outside = np.abs(value - final) > BAND
     after = time >= ton
@@ -58,6 +57,17 @@ def settle_time(time, value, sign, ton):
     return max(crossing - ton, 0.0)
 
 
+def overshoot(time, value, sign, ton):
+    """Peak excursion beyond the final value, in the step's direction, as a share of the final step."""
+    final = final_value(time, value, ton)
+    step = sign * (final - VCM)
+    if step <= 0:
+        raise ValueError("the final step has the wrong sign, so overshoot has no meaning")
+    after = time >= ton
+    peak = np.max(sign * (value[after] - VCM))
+    return max(peak - step, 0.0) / step
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ton", type=float, required=True, help="enable edge, s")
@@ -67,12 +77,19 @@ def main():
         raise SystemExit("SIGNOFF_DIR is not set")
 
     worst = 0.0
+    shares = []
     for name, sign in (("pos", 1), ("neg", -1)):
         time, value = read_waveform(os.path.join(folder, f"wake_{name}.txt"))
         settle = settle_time(time, value, sign, args.ton) * 1e6
         print(f"settle_{name}_us = {settle:.4f}")
         worst = max(worst, settle)
+        # a run that missed its step has no overshoot to speak of
+        if settle < (time[-1] - args.ton) * 1e6:
+            shares.append(overshoot(time, value, sign, args.ton) * 100)
+            print(f"overshoot_{name}_pct = {shares[-1]:.2f}")
     print(f"settle_us = {worst:.4f}")
+    if len(shares) == 2:
+        print(f"overshoot_pct = {max(shares):.2f}")
 
 
 if __name__ == "__main__":

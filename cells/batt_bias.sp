@@ -11,18 +11,23 @@ XRB3 rb2 rb3 vss rhigh w=1.4u l=48.4u b=0
 XRB4 rb3 vss vss rhigh w=1.4u l=48.4u b=0
 
 * I_Q DIODE AND COPY
-XMPQ gpq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; sized as MPB
-XMPG gcasq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; sized as MPB
+XMPQa gpq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; sized as MPB, two fingers
+XMPQb gpq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPGa gcasq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; sized as MPB, two fingers
+XMPGb gcasq gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMXQ gcasq gcasq gnq vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; level shift as MX in vi_unit
-XMNG gnq gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; sized as MNB
+XMNGa gnq gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; sized as MNB, two fingers
+XMNGb gnq gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * REPLICA BATTERY
-XMPR vref gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; sized as MPB
+XMPRa vref gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; sized as MPB, two fingers
+XMPRb vref gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XRR1 vref rr1 vss rhigh w=1.4u l=48.4u b=0                                                 ; R_rep = R
 XRR2 rr1 rr2 vss rhigh w=1.4u l=48.4u b=0
 XRR3 rr2 rr3 vss rhigh w=1.4u l=48.4u b=0
 XRR4 rr3 vcm vss rhigh w=1.4u l=48.4u b=0
-XMNR nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; sized as MNB
+XMNRa nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; sized as MNB, two fingers
+XMNRb nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMKR vcm gcasq nrd vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; cascode as MKB, so the vcm pin carries only mismatch current
 
 * POWER DOWN

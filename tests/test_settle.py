@@ -56,9 +56,72 @@ def test_inverted_output_reports_the_run_length():
     assert settle.settle_time(TIME, wake(-0.1, 1e-6), 1, TON) == pytest.approx(60e-6)
 
 
-def test_gain_outside_half_a_db_reports_the_run_length():
-    assert settle.settle_time(TIME, wake(0.09, 1e-6), 1, TON) == pytest.approx(60e-6)
-    assert settle.settle_time(TIME, wake(0.097, 1e-6), 1, TON) < 10e-6
+def test_step_beyond_gain_and_offset_limits_reports_the_run_length():
+    # -0.5 dB less 15 mV of offset is 79.4 mV; +0.5 dB plus 15 mV is 120.9 mV
+    assert settle.settle_time(TIME, wake(0.078, 1e-6), 1, TON) == pytest.approx(60e-6)
+    assert settle.settle_time(TIME, wake(0.122, 1e-6), 1, TON) == pytest.approx(60e-6)
+    assert settle.settle_time(TIME, wake(-0.078, 1e-6), -1, TON) == pytest.approx(60e-6)
+
+
+def test_step_with_offset_inside_the_limits_settles():
+    # 94.4 mV of step less 10 mV of offset: a working part, timed from its own final value
+    # into the fixed 1 mV band, which takes tau ln(step / 1 mV)
+    assert settle.settle_time(TIME, wake(0.0844, 1e-6), 1, TON) == pytest.approx(np.log(84.4) * 1e-6, rel=0.01)
+    assert settle.settle_time(TIME, wake(0.119, 1e-6), 1, TON) == pytest.approx(np.log(119) * 1e-6, rel=0.01)
+    assert settle.settle_time(TIME, wake(-0.0844, 1e-6), -1, TON) == pytest.approx(np.log(84.4) * 1e-6, rel=0.01)
+
+
+def bump(step, share):
+    """A step that first rises to (1 + share) times its final value, then decays onto it."""
+    t = np.clip(TIME - TON, 0, None)
+    rise = 1 - np.exp(-t / 0.2e-6)
+    return 0.5 + step * rise * (1 + share * np.exp(-t / 2e-6) * (TIME > TON))
+
+
+def test_overshoot_of_a_known_bump():
+    value = bump(0.1, 0.5)
+    expected = (np.max(value) - 0.6) / 0.1
+    assert 0.3 < expected < 0.5
+    assert settle.overshoot(TIME, value, 1, TON) == pytest.approx(expected, rel=1e-6)
+    assert settle.overshoot(TIME, bump(-0.1, 0.5), -1, TON) == pytest.approx(expected, rel=1e-6)
+
+
+def test_overshoot_of_a_plain_exponential_is_zero():
+    assert settle.overshoot(TIME, wake(0.1, 1e-6), 1, TON) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_below_the_step_does_not_count():
+    # an undershoot on the far side of vcm is not an overshoot of the step
+    value = wake(0.1, 1e-6) - 0.05 * np.exp(-np.clip(TIME - TON, 0, None) / 0.5e-6) * (TIME > TON)
+    assert settle.overshoot(TIME, value, 1, TON) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overshoot_of_an_inverted_output_fails():
+    with pytest.raises(ValueError):
+        settle.overshoot(TIME, wake(-0.1, 1e-6), 1, TON)
+
+
+@pytest.mark.parametrize("larger", ["pos", "neg"])
+def test_script_prints_the_larger_overshoot(tmp_path, larger):
+    shares = {"pos": 0.2, "neg": 0.2}
+    shares[larger] = 0.6
+    write(tmp_path, "pos", bump(0.1, shares["pos"]))
+    write(tmp_path, "neg", bump(-0.1, shares["neg"]))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["overshoot_pct"] == values[f"overshoot_{larger}_pct"]
+    assert values["overshoot_pct"] > values[f"overshoot_{'neg' if larger == 'pos' else 'pos'}_pct"] + 10
+
+
+def test_script_prints_no_overshoot_for_a_dead_run(tmp_path):
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    write(tmp_path, "neg", 0.5 * np.ones_like(TIME))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_us"] == pytest.approx(60.0)
+    assert "overshoot_pct" not in values
 
 
 @pytest.mark.parametrize("slow_run", ["pos", "neg"])

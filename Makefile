@@ -1,16 +1,28 @@
 CONFIG := signoff/lingm.toml
 BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test unit signoff offset-sweep clean
+.PHONY: all test unit gds rules plots signoff offset-sweep clean
 
-all:
+all: gds
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-test: unit signoff
+test: unit gds rules signoff
 
 unit:
 	python3 -m pytest -q tests
+
+gds:
+	$(KLAYOUT) -r layout/gm_core.py
+
+# the project's own measurements of LU.b and the wide-metal spacing
+rules:
+	python3 rules/lu_b.py build/gds/gm_core.gds
+	python3 rules/wide_metal.py build/gds/gm_core.gds
+
+plots: gds
+	$(KLAYOUT) -r layout/plot_gm_core.py
 
 signoff:
 	@echo "signoff/pending:"

@@ -4,15 +4,15 @@ lingm headroom: operating windows of unit 1 at its peak battery current
 Vsp sp 0 0.45
 Vsn sn 0 0.55
 .include $ROOT/benches/lingm_fixture.inc
-.save v(vdd) v(xdut.vref) v(xdut.x3.x1.tail) v(xdut.x3.x1.d1) v(xdut.x3.gp1) v(xdut.a1) v(xdut.x3.gn1) v(inp) v(outp) v(outn)
+.save v(vdd) v(xdut.vref) v(xdut.x3.x1_tail) v(xdut.x3.x1_d1) v(xdut.x3.gp1) v(xdut.a1) v(xdut.x3.gn1) v(inp) v(outp) v(outn)
 
 .control
 set num_threads=1
 tran 20n 41u 0 100n
 meas tran vdd_end avg v(vdd) from=36u to=41u
 meas tran vref_end avg v(xdut.vref) from=36u to=41u
-meas tran tail_end avg v(xdut.x3.x1.tail) from=36u to=41u
-meas tran d1_end avg v(xdut.x3.x1.d1) from=36u to=41u
+meas tran tail_end avg v(xdut.x3.x1_tail) from=36u to=41u
+meas tran d1_end avg v(xdut.x3.x1_d1) from=36u to=41u
 meas tran gp_end avg v(xdut.x3.gp1) from=36u to=41u
 meas tran a_end avg v(xdut.a1) from=36u to=41u
 meas tran gn_end avg v(xdut.x3.gn1) from=36u to=41u

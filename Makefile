@@ -16,10 +16,12 @@ unit:
 gds:
 	$(KLAYOUT) -r layout/gm_core.py
 
-# the project's own measurements of LU.b and the wide-metal spacing
+# the project's own measurements of LU.b and the wide-metal spacing; both run even when the first fails
 rules:
-	python3 rules/lu_b.py build/gds/gm_core.gds
-	python3 rules/wide_metal.py build/gds/gm_core.gds
+	@status=0; \
+	python3 rules/lu_b.py build/gds/gm_core.gds || status=1; \
+	python3 rules/wide_metal.py build/gds/gm_core.gds || status=1; \
+	exit $$status
 
 plots: gds
 	$(KLAYOUT) -r layout/plot_gm_core.py

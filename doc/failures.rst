@@ -57,17 +57,61 @@ for MPB. MX and the cascodes were widened from 1.5u/8u to 3u/8u, which lowers
 gcas by about 50 mV. The gain at that crossing is now -0.34 dB. The crossing
 stays in CI as the project's corner slow_lowr.
 
-Loop gain below its budget (recorded attempts)
-----------------------------------------------
+Gain loss of -0.34 dB at slow_lowr (recorded attempts)
+------------------------------------------------------
 
-The plan budgets 36 dB of loop gain at 10 kHz; the units reach 27 to 31 dB.
+Thirty mismatch samples of the func bench gave -0.51 to -0.18 dB at slow_lowr,
+one of them beyond the gain limit. Of the systematic -0.34 dB, -0.24 dB was the
+units' finite loop gain (31 dB at 1 kHz): M2 had only 106 mV of V_DS, so its
+output resistance, which sets most of the amplifier gain, had fallen. Attempts,
+each on the schematic at slow_lowr:
 
-- Attempt 1: M3 and M4 from 4u/3u to 6u/6u for more output resistance at gp.
-  The loop gain did not move (the output resistance is set by M2 and the gp
-  loading), and the slow phase margin fell from 61 to 54 degrees. Reverted.
+- M3 and M4 from 4u/3u to 6u/6u. The loop gain did not move, because M2, not
+  the load, sets the output resistance, and the slow phase margin fell from 61
+  to 54 degrees. Reverted.
+- Twice the tail current. The loop gain rose 2.7 dB and the gain to -0.28 dB,
+  but the slow phase margin fell to 50 degrees. Rejected.
+- MPB and its copies as one 32u/4u device. The gain fell to -0.62 dB: this
+  kit's PMOS has a higher V_T above about 20 um of width, so V_SG(MPB) rose by
+  30 mV and took M2's V_DS down to 83 mV. A longer MPB (8u/8u or 16u/8u) lost
+  gm(MPB) and was worse too.
+- The input pair in narrow fingers (1u/30u, then two 1u/20u fingers a side)
+  and the battery PMOS as two 16u/4u fingers, the NMOS copies as two fingers.
+  M2 keeps 150 mV, the loop gain at 1 kHz is 39 dB and the gain -0.15 dB.
+  Kept; three 16u fingers gained 0.02 dB more and were not worth the gate
+  area on gp.
 
-No spec row depends on this budget directly; THD and gain meet their rows with
-margin. It stays open in the design note.
+The 36 dB budget of loop gain at 10 kHz is still not met (26.5 to 30.5 dB),
+because the dominant pole lies at a few kHz; no row depends on it directly.
+
+Working parts reported dead by the wake bench
+---------------------------------------------
+
+Thirty mismatch samples of the wake bench at slow_lowr printed the run length
+for 17 samples, although each had settled within 5.8 us. The bench accepted a
+final step only within the gain window of 100 mV, and the offset, which may
+reach 15 mV, moved many samples out of it. The window now spans what a part
+within both the gain and the offset limits can reach, 79.4 to 120.9 mV, which
+still rejects a dead or inverted output; its tests cover both edges.
+
+Wiring coupling in the first drawn core
+---------------------------------------
+
+The first cut of the layout drew every Metal2 track over the whole row. The
+extraction showed 1.2 fF from fb1 to gp1 on adjacent tracks and 5.4 fF from
+en_b to gn1 over a 60 um track that was needed only at MSN. Each track now
+ends at its last via, fb sits between vref and vss, and the output column was
+moved, so inn to outn fell from 3.8 fF to 1.1 fF.
+
+core_thd held open on its bias blocks
+-------------------------------------
+
+gm_core's analog configuration first listed bias_tree and batt_bias as cells
+without a layout, and signoff then held core_thd open because those cells had
+no layout yet, although the row asks for exactly those schematics. They are
+not part of the drawn core, so the configuration no longer lists them; the
+core THD deck includes their schematics itself, and signoff notes their
+devices as in no layout.
 
 Bench errors
 ------------
@@ -82,3 +126,8 @@ Bench errors
 - The gp_switch_polarity fault patch was cut before a comment beside MSN
   changed, so its context no longer matched and the fault check failed in CI
   with a rejected hunk. The patch was cut again from the current vi_unit.
+  Once the benches simulated the extracted core, that patch no longer reached
+  any simulation; the circuit faults now live in lingm and bias_tree.
+- The headroom bench probed unit 1 as ``x3.x1.tail``. The extracted gm_core is
+  flat, so its inner nets are named ``x1_tail``, and node a1 is now a net of
+  lingm; the probes were renamed.

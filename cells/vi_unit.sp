@@ -1,7 +1,7 @@
 .subckt vi_unit vdd vss in fb a vref nb en en_b gp gn gcas
 
 * AMPLIFIER
-XM1a d1 fb tail vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; narrow fingers for a high V_GS1, so M2 keeps 130 mV of V_DS at slow and its output resistance
+XM1a d1 fb tail vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; narrow fingers for a high V_GS1, so M2 keeps 150 mV of V_DS at slow and slow_lowr, and its output resistance
 XM1b d1 fb tail vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; two fingers a side, drawn A B B A
 XM2a gp vref tail vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 40 um2 a side for 1 mV sigma, small enough to keep the node a pole high
 XM2b gp vref tail vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -15,7 +15,7 @@ XM5c ts nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM5d ts nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BATTERY
-XMPBa a gp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; two 16u fingers: wider single devices have a higher V_T in this kit, and gm/Id near 25 raises the loop gain
+XMPBa a gp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; two 16u fingers: wider single devices have a higher V_T in this kit, and gm/Id near 27 at half the current raises the loop gain
 XMPBb a gp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMNBa nbd gn vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; two 8u/6u fingers, weak inversion, 96 um2 for copy matching
 XMNBb nbd gn vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -1,4 +1,6 @@
+import argparse
 import os
+import sys
 
 import klayout.db as db
 
@@ -47,3 +49,19 @@ def dbu_steps(layout, length_um, what):
     if abs(steps - round(steps)) > 1e-6:
         raise InputError(f"{what} of {length_um} um is not a whole number of database units ({layout.dbu} um)")
     return round(steps)
+
+
+def run(name, check, report):
+    """Read the GDS named on the command line, check it and report; 2 when the check cannot run."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--cell")
+    arguments = parser.parse_args()
+
+    try:
+        layout, cell = open_top(arguments.gds, arguments.cell)
+        result = check(layout, cell)
+    except InputError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    return report(layout, result)

@@ -1,10 +1,9 @@
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from layout_input import InputError, dbu_steps, flat_region, open_top
+from layout_input import InputError, dbu_steps, flat_region, run
 
 # LAYERS
 ACTIV = (1, 0)
@@ -173,19 +172,8 @@ def check(layout, cell):
 
 
 # REPORT
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    arguments = parser.parse_args()
-
-    try:
-        layout, cell = open_top(arguments.gds, arguments.cell)
-        nplus, ties, places, largest = check(layout, cell)
-    except InputError as error:
-        print(f"lu_b: {error}", file=sys.stderr)
-        return 2
-
+def report(layout, result):
+    nplus, ties, places, largest = result
     dbu = layout.dbu
     for point, squared in places:
         reach = f"{math.sqrt(squared) * dbu:.3f} um from the nearest tie" if ties.count() else "no substrate tie in the cell"
@@ -199,4 +187,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("lu_b", check, report))

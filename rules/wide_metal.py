@@ -1,9 +1,8 @@
-import argparse
 import sys
 
 import klayout.db as db
 
-from layout_input import InputError, dbu_steps, flat_region, open_top
+from layout_input import InputError, dbu_steps, flat_region, run
 
 # LAYERS
 METALS = {
@@ -71,19 +70,8 @@ def check(layout, cell):
 
 
 # REPORT
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--cell")
-    arguments = parser.parse_args()
-
-    try:
-        layout, cell = open_top(arguments.gds, arguments.cell)
-        results, metals = check(layout, cell)
-    except InputError as error:
-        print(f"wide_metal: {error}", file=sys.stderr)
-        return 2
-
+def report(layout, result):
+    results, metals = result
     dbu = layout.dbu
     counts = dict.fromkeys(METALS, 0)
     for (name, layer, width, run, space), pairs in results:
@@ -104,4 +92,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("wide_metal", check, report))

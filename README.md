@@ -46,7 +46,7 @@ doc/design_review.rst and the failures met on the way in doc/failures.rst.
 ## Results
 
 The figures below are those of the sign-off run made by `bash .ci/run` on a
-clean clone of commit dfd8420 (2026-12-25, signoff 1.6c, 80 s with installs),
+clean clone of commit e5f6a3d (2026-12-25, signoff 1.6c, 90 s with installs),
 copied from the spec/values.csv of both configurations. Every bench simulates
 gm_core as extracted from its drawing (capacitance only), with bias_tree and
 batt_bias from their schematics; those rows are marked extracted, although

@@ -3,15 +3,19 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test unit gds rules plots signoff offset-sweep clean
+.PHONY: all test unit model-check gds rules plots signoff offset-sweep clean
 
 all: gds
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-test: unit gds rules signoff
+test: unit model-check gds rules signoff
 
 unit:
 	python3 -m pytest -q tests
+
+# the model's testbench in Icarus Verilog and Verilator
+model-check:
+	model/check_model.sh
 
 gds:
 	$(KLAYOUT) -r layout/gm_core.py

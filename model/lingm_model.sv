@@ -94,7 +94,8 @@ module lingm_model #(
 
             for (int k = 0; k < 2; k++) begin
                 // battery: MPB in weak inversion feeds R, and its saturation caps node a
-                i_p[k] = I_Q * $exp((vdd - gp[k] - V_SGQ) / NP_UT);
+                // Both exponentials are taken from their off level, so a switched-off device carries nothing.
+                i_p[k] = I_Q * ($exp((vdd - gp[k] - V_SGQ) / NP_UT) - $exp(-V_SGQ / NP_UT));
                 a = v_in[k] + i_p[k] * R;
                 if (a > vdd - VSD_SAT) begin
                     a = vdd - VSD_SAT;
@@ -106,7 +107,7 @@ module lingm_model #(
                 if (gp[k] > vdd) gp[k] = vdd;
 
                 // gate driver: MPC's copy charges gn against the diode MNC
-                i_n[k] = I_Q * $exp((gn[k] - V_GNQ) / NN_UT);
+                i_n[k] = I_Q * ($exp((gn[k] - V_GNQ) / NN_UT) - $exp((vss - V_GNQ) / NN_UT));
                 gn[k] = gn[k] + STEP * (i_p[k] - i_n[k]) / C_GN;
                 if (gn[k] < vss) gn[k] = vss;
 

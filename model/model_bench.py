@@ -63,12 +63,10 @@ def crossing(time, value, level, after=0.0, falling=False):
     """First time after `after` at which value passes level in the given direction."""
     sign = -1.0 if falling else 1.0
     above = sign * (value - level) >= 0
-    index = np.nonzero(above & (time > after))[0]
+    index = np.nonzero(above[1:] & ~above[:-1] & (time[1:] > after))[0] + 1
     if index.size == 0:
-        raise SystemExit(f"the waveform never reaches {level:.4g}")
+        raise SystemExit(f"the waveform never passes {level:.4g}")
     k = index[0]
-    if k == 0:
-        return time[0]
     fraction = (level - value[k - 1]) / (value[k] - value[k - 1])
     return time[k - 1] + fraction * (time[k] - time[k - 1])
 
@@ -210,6 +208,16 @@ def circuit_wake():
     return {sign: table_wave(f"circuit_wake_{name}.txt") for name, sign in (("pos", 1), ("neg", -1))}
 
 
+def wake_errors(pairs):
+    """Error of each model wake time against the circuit's, in percent of the circuit's."""
+    errors = []
+    for model_us, circuit_us in pairs:
+        if not circuit_us > 0 or not np.isfinite(model_us):
+            raise SystemExit("a wake time is not a positive number")
+        errors.append(abs(model_us - circuit_us) / circuit_us * 100)
+    return errors
+
+
 def main():
     need("SIGNOFF_DIR")
     vdd = float(need("SIGNOFF_VDD"))
@@ -219,14 +227,14 @@ def main():
 
     model = model_wake(parameters, vdd)
     circuit = circuit_wake()
-    errors = []
+    pairs = []
     for name, sign in (("pos", 1), ("neg", -1)):
-        model_us = settle.settle_time(*model[sign], sign, TON) * 1e6
-        circuit_us = settle.settle_time(*circuit[sign], sign, TON) * 1e6
-        errors.append(abs(model_us - circuit_us) / circuit_us * 100)
-        print(f"model_settle_{name}_us = {model_us:.4f}")
-        print(f"circuit_settle_{name}_us = {circuit_us:.4f}")
-        print(f"wake_err_{name}_pct = {errors[-1]:.2f}")
+        pairs.append((settle.settle_time(*model[sign], sign, TON) * 1e6, settle.settle_time(*circuit[sign], sign, TON) * 1e6))
+        print(f"model_settle_{name}_us = {pairs[-1][0]:.4f}")
+        print(f"circuit_settle_{name}_us = {pairs[-1][1]:.4f}")
+    errors = wake_errors(pairs)
+    for name, error in zip(("pos", "neg"), errors):
+        print(f"wake_err_{name}_pct = {error:.2f}")
     print(f"wake_err_pct = {max(errors):.2f}")
 
 

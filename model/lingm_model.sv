@@ -20,6 +20,8 @@ module lingm_model #(
     parameter real V_LOW    = -0.35,    // v(in) - vcm below which MNB sinks no more
     parameter real VSD_SAT  = 0.10,     // MPB's saturation voltage, 4 U_T in weak inversion
     parameter real VOS      = 0.0,      // input-referred offset
+    parameter real I_ON     = 6.0e-6,   // vdd current enabled, bench reference excluded
+    parameter real I_OFF    = 10.0e-9,  // vdd current disabled
 
     // OUTPUT
     parameter real C_LOAD   = 0.25e-12, // 0.2 pF bench load with the copies' drains and wiring
@@ -50,6 +52,7 @@ module lingm_model #(
     real i_n [2];         // MNC and its copies
     real i_in [2];        // taken by the input source where MNB runs out of headroom
     real v_in [2];
+    real idd;             // vdd current
     real a, since, target;
     bit  warned = 1'b0;
 
@@ -57,30 +60,23 @@ module lingm_model #(
         return (elapsed > delay) ? 1.0 - $exp(-(elapsed - delay) / tau) : 0.0;
     endfunction
 
-    initial begin
-        outp = 0.0;
-        outn = 0.0;
+    // The power-down switches have held gp at vdd and gn at vss until the enable edge.
+    always @(posedge en) begin
+        time_on = $realtime * 1.0e-9;
         for (int k = 0; k < 2; k++) begin
-            gp[k] = 0.0;
-            gn[k] = 0.0;
-            i_p[k] = 0.0;
-            i_n[k] = 0.0;
-            i_in[k] = 0.0;
+            gp[k] = vdd;
+            gn[k] = vss;
         end
     end
 
-    always @(posedge en) time_on = $realtime * 1.0e-9;
-
     // TIME STEP
-    always #(STEP * 1.0e9) begin
-        since = $realtime * 1.0e-9 - time_on;
-        v_in[0] = inp + VOS / 2.0;
-        v_in[1] = inn - VOS / 2.0;
-
+    // Disabled, the model rests until en or vcm moves, so long duty cycles cost nothing while asleep.
+    always begin
         if (en !== 1'b1) begin
-            // power-down switches hold gp at vdd and gn at vss
+            // power-down switches hold gp at vdd and gn at vss, and the outputs carry no current
             tail = 0.0;
             vref = vcm;
+            idd = I_OFF;
             for (int k = 0; k < 2; k++) begin
                 gp[k] = vdd;
                 gn[k] = vss;
@@ -88,35 +84,47 @@ module lingm_model #(
                 i_n[k] = 0.0;
                 i_in[k] = 0.0;
             end
+            outp = vcm;
+            outn = vcm;
+            @(en or vcm);
         end else begin
-            tail = rise(since, T_TAIL, TAU_TAIL) * ibias / I_REF;
-            vref = vcm + V_B * rise(since, T_REF, TAU_REF);
+            #(STEP * 1.0e9);
+            step();
+        end
+    end
 
-            for (int k = 0; k < 2; k++) begin
-                // battery: MPB in weak inversion feeds R, and its saturation caps node a
-                // Both exponentials are taken from their off level, so a switched-off device carries nothing.
-                i_p[k] = I_Q * ($exp((vdd - gp[k] - V_SGQ) / NP_UT) - $exp(-V_SGQ / NP_UT));
-                a = v_in[k] + i_p[k] * R;
-                if (a > vdd - VSD_SAT) begin
-                    a = vdd - VSD_SAT;
-                    i_p[k] = (a > v_in[k]) ? (a - v_in[k]) / R : 0.0;
-                end
+    task automatic step();
+        since = $realtime * 1.0e-9 - time_on;
+        v_in[0] = inp + VOS / 2.0;
+        v_in[1] = inn - VOS / 2.0;
+        tail = rise(since, T_TAIL, TAU_TAIL) * ibias / I_REF;
+        vref = vcm + V_B * rise(since, T_REF, TAU_REF);
+        idd = I_OFF + (I_ON - I_OFF) * rise(since, T_TAIL, TAU_TAIL);
 
-                // amplifier: the pair steers the tail into C_gp
-                gp[k] = gp[k] - STEP * SLEW_GP * tail * $tanh((vref - a) / (2.0 * N_UT));
-                if (gp[k] > vdd) gp[k] = vdd;
+        for (int k = 0; k < 2; k++) begin
+            // battery: MPB in weak inversion feeds R, and its saturation caps node a
+            // Both exponentials are taken from their off level, so a switched-off device carries nothing.
+            i_p[k] = I_Q * ($exp((vdd - gp[k] - V_SGQ) / NP_UT) - $exp(-V_SGQ / NP_UT));
+            a = v_in[k] + i_p[k] * R;
+            if (a > vdd - VSD_SAT) begin
+                a = vdd - VSD_SAT;
+                i_p[k] = (a > v_in[k]) ? (a - v_in[k]) / R : 0.0;
+            end
 
-                // gate driver: MPC's copy charges gn against the diode MNC
-                i_n[k] = I_Q * ($exp((gn[k] - V_GNQ) / NN_UT) - $exp((vss - V_GNQ) / NN_UT));
-                gn[k] = gn[k] + STEP * (i_p[k] - i_n[k]) / C_GN;
-                if (gn[k] < vss) gn[k] = vss;
+            // amplifier: the pair steers the tail into C_gp
+            gp[k] = gp[k] - STEP * SLEW_GP * tail * $tanh((vref - a) / (2.0 * N_UT));
+            if (gp[k] > vdd) gp[k] = vdd;
 
-                // MNB copies MNC only while MKB stays saturated
-                i_in[k] = (i_p[k] > I_SINK) ? i_p[k] - I_SINK : 0.0;
-                if (v_in[k] - vcm < V_LOW && !warned) begin
-                    $display("lingm_model: an input is %0.3f V below vcm, beyond the low-side limit", vcm - v_in[k]);
-                    warned = 1'b1;
-                end
+            // gate driver: MPC's copy charges gn against the diode MNC
+            i_n[k] = I_Q * ($exp((gn[k] - V_GNQ) / NN_UT) - $exp((vss - V_GNQ) / NN_UT));
+            gn[k] = gn[k] + STEP * (i_p[k] - i_n[k]) / C_GN;
+            if (gn[k] < vss) gn[k] = vss;
+
+            // MNB copies MNC only while MKB stays saturated
+            i_in[k] = (i_p[k] > I_SINK) ? i_p[k] - I_SINK : 0.0;
+            if (v_in[k] - vcm < V_LOW && !warned) begin
+                $display("lingm_model: an input is %0.3f V below vcm, beyond the low-side limit", vcm - v_in[k]);
+                warned = 1'b1;
             end
         end
 
@@ -130,6 +138,6 @@ module lingm_model #(
         if (outp < vss + VOUT_LOW) outp = vss + VOUT_LOW;
         if (outn > vdd - VOUT_SAT) outn = vdd - VOUT_SAT;
         if (outn < vss + VOUT_LOW) outn = vss + VOUT_LOW;
-    end
+    endtask
 
 endmodule

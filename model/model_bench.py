@@ -121,10 +121,12 @@ def derive(vdd):
     resistance = printed(ngspice("resistor"), "resistor_ohm")
 
     ngspice("bias")
-    time, bias = table("bias.txt", 5)
-    nb, vref, gpq, gnq, vcm = bias.T
+    time, bias = table("bias.txt", 6)
+    nb, vref, gpq, gnq, vcm, supply = bias.T
     vref_final, vcm_final, nb_final = settled(time, vref), settled(time, vcm), settled(time, nb)
     v_b = vref_final - vcm_final
+    i_on = -settled(time, supply)
+    i_off = -float(np.mean(supply[(time > 0.5 * TON) & (time < 0.95 * TON)]))
     i_q = v_b / resistance
 
     ngspice("units", {"vref_final": vref_final, "vcm_final": vcm_final, "nb_final": nb_final})
@@ -178,7 +180,7 @@ def derive(vdd):
         "R": resistance, "V_B": v_b, "V_SGQ": v_sgq, "V_GNQ": v_gnq,
         "T_TAIL": t_tail, "TAU_TAIL": tau_tail, "T_REF": t_ref, "TAU_REF": tau_ref,
         "SLEW_GP": slew_gp, "N_UT": n_ut, "NP_UT": np_ut, "NN_UT": nn_ut,
-        "C_GN": float(np.mean(c_gn)), "V_LOW": v_low,
+        "C_GN": float(np.mean(c_gn)), "V_LOW": v_low, "I_ON": i_on, "I_OFF": i_off,
     }
 
 

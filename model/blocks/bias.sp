@@ -15,6 +15,6 @@ X3 vdd 0 inp inn a1 a1 a2 a2 vref nb en en_b outp outn gm_core
 set num_threads=1
 set wr_singlescale
 tran 10n 12u 0 10n
-wrdata bias.txt v(nb) v(vref) v(gpq) v(gnq) v(vcm)
+wrdata bias.txt v(nb) v(vref) v(gpq) v(gnq) v(vcm) i(vdd)
 .endc
 .end

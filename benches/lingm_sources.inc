@@ -1,26 +1,5 @@
-* SUPPLIES AND REFERENCE
-Vdd vdd 0 {vdd}
-Vbsup bsup 0 {vdd}
-Iref bsup ibias 100n
+.include $ROOT/benches/lingm_supplies_loads.inc
 
 * ENABLE FROM THE LOGIC SUPPLY
 Ven ens 0 pulse({enable_low} {vdig} {ton} 10n 10n 1 2)
 Ren ens en 1k
-
-* COMMON MODE AND INPUTS
-Vcm cms 0 0.5
-Rcm cms vcm 10k
-Rsp sp inp 10k
-Rsn sn inn 10k
-
-* LOADS
-XRLP1 outp lp1 0 rhigh w=1.4u l=48.4u b=0
-XRLP2 lp1 lp2 0 rhigh w=1.4u l=48.4u b=0
-XRLP3 lp2 lp3 0 rhigh w=1.4u l=48.4u b=0
-XRLP4 lp3 cms 0 rhigh w=1.4u l=48.4u b=0
-CLP outp 0 {cload}
-XRLN1 outn ln1 0 rhigh w=1.4u l=48.4u b=0
-XRLN2 ln1 ln2 0 rhigh w=1.4u l=48.4u b=0
-XRLN3 ln2 ln3 0 rhigh w=1.4u l=48.4u b=0
-XRLN4 ln3 cms 0 rhigh w=1.4u l=48.4u b=0
-CLN outn 0 {cload}

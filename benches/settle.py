@@ -9,6 +9,8 @@ GAIN_WINDOW_DB = 0.5
 OFFSET_LIMIT = 0.015
 VCM = 0.5
 FINAL_SPAN = 5e-6   # averaged for the final value
+LOGIC_SWING = 0.5   # least rise of en or ready, V
+STOP_TOLERANCE = 1e-9
 
 # A part within the gain and offset limits ends anywhere in this window; a dead
 # output (near 0) or an inverted one (near -STEP) lies outside it.
@@ -16,16 +18,32 @@ STEP_LOW = STEP * 10 ** (-GAIN_WINDOW_DB / 20) - OFFSET_LIMIT
 STEP_HIGH = STEP * 10 ** (GAIN_WINDOW_DB / 20) + OFFSET_LIMIT
 
 
-def read_waveform(path):
+def read_waveform(path, stop):
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 2:
-        raise ValueError(f"{path}: expected two columns of time and v(outp)")
+    if data.shape[0] < 10 or data.shape[1] != 4:
+        raise ValueError(f"{path}: expected four columns of time, v(outp), v(en) and v(ready)")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: a value is not finite")
-    time, value = data[:, 0], data[:, 1]
+    time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not rise")
-    return time, value
+    # ngspice can end a transient with event-driven parts early without an error
+    if time[-1] < stop - STOP_TOLERANCE:
+        raise ValueError(f"{path}: the run stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f} us")
+    return time, data[:, 1], data[:, 2], data[:, 3]
+
+
+def rising_edge(time, value, name):
+    """Time at which a logic signal rises through half its final level, the only crossing of that level."""
+    final = value[-1]
+    if final - value[0] < LOGIC_SWING:
+        raise ValueError(f"{name} does not rise by {LOGIC_SWING} V during the run")
+    above = value >= final / 2
+    crossings = np.nonzero(above[1:] != above[:-1])[0]
+    if crossings.size != 1:
+        raise ValueError(f"{name} crosses half its final level {crossings.size} times")
+    k = crossings[0]
+    return time[k] + (time[k + 1] - time[k]) * (final / 2 - value[k]) / (value[k + 1] - value[k])
 
 
 def final_value(time, value, ton):
@@ -70,24 +88,37 @@ def overshoot(time, value, sign, ton):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ton", type=float, required=True, help="enable edge, s")
+    parser.add_argument("--stop", type=float, required=True, help="stop time of each transient, s")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
 
+    # read and check both runs before printing any figure
+    runs = []
+    for name, sign in (("pos", 1), ("neg", -1)):
+        path = os.path.join(folder, f"wake_{name}.txt")
+        time, outp, en, ready = read_waveform(path, args.stop)
+        ton = rising_edge(time, en, f"{path}: en")
+        tready = rising_edge(time, ready, f"{path}: ready")
+        runs.append((name, sign, time, outp, ton, tready))
+
     worst = 0.0
     shares = []
-    for name, sign in (("pos", 1), ("neg", -1)):
-        time, value = read_waveform(os.path.join(folder, f"wake_{name}.txt"))
-        settle = settle_time(time, value, sign, args.ton) * 1e6
-        print(f"settle_{name}_us = {settle:.4f}")
+    margins = []
+    for name, sign, time, outp, ton, tready in runs:
+        settle = settle_time(time, outp, sign, ton)
+        print(f"en_{name}_us = {ton * 1e6:.4f}")
+        print(f"settle_{name}_us = {settle * 1e6:.4f}")
+        print(f"ready_{name}_us = {(tready - ton) * 1e6:.4f}")
         worst = max(worst, settle)
+        margins.append(tready - ton - settle)
         # a run that missed its step has no overshoot to speak of
-        if settle < (time[-1] - args.ton) * 1e6:
-            shares.append(overshoot(time, value, sign, args.ton) * 100)
+        if settle < time[-1] - ton:
+            shares.append(overshoot(time, outp, sign, ton) * 100)
             print(f"overshoot_{name}_pct = {shares[-1]:.2f}")
-    print(f"settle_us = {worst:.4f}")
+    print(f"settle_us = {worst * 1e6:.4f}")
+    print(f"ready_margin_us = {min(margins) * 1e6:.4f}")
     if len(shares) == 2:
         print(f"overshoot_pct = {max(shares):.2f}")
 

@@ -1,19 +1,55 @@
-lingm wake: settling of outp from the enable edge
-.param ton=1u cload=0.2p enable_low=0
+lingm wake: settling of outp from the en edge that the sequencer raises
+.param cload=0.2p
 .param vdiff=0.1
 Vsp sp 0 {0.5+vdiff/2}
 Vsn sn 0 {0.5-vdiff/2}
-.include $ROOT/benches/lingm_fixture.inc
-.save v(outp)
+.include $ROOT/benches/lingm_supplies_loads.inc
+
+* DUT
+.include $ROOT/cells/gm_core.sp
+.include $ROOT/cells/lingm.sp
+Xdut vdd 0 inp inn vcm ibias en outp outn lingm
+
+* LOGIC STIMULUS ON VDIG
+* start is held across the clock edge at 1 us only. sampled rises after the stop
+* time, so en stays high through the final-value window.
+Vdig vdig 0 {vdig}
+Vrst rst_n 0 pwl(0 0 250n 0 251n {vdig})
+Vstart start 0 pwl(0 0 990n 0 991n {vdig} 1010n {vdig} 1011n 0)
+Vsampled sampled 0 pwl(0 0 70u 0 70.001u {vdig})
+Vhigh logic_high 0 {vdig}
+Vlow logic_low 0 0
+
+* CLOCK
+* 50 MHz from a digital oscillator, rising at every multiple of 20 ns. A 10 MHz pulse
+* source through a bridge put four breakpoints in each period and made a run six times as long.
+Aclk vdig dclk clock
+.model clock d_osc cntl_array=[0 2] freq_array=[50meg 50meg] init_phase=180 rise_delay=50p fall_delay=50p
+
+* SEQUENCER
+* The input vector runs MSB first: clk, rst_n, start, sampled, then wake_cycles = 1000
+* (20 us at 50 MHz). The 10-bit count cannot reach the 25 us settle limit at this clock.
+Ain [rst_n start sampled logic_high logic_low] [drst_n dstart dsampled dhigh dlow] logic_in
+.model logic_in adc_bridge in_low={0.3*vdig} in_high={0.7*vdig} rise_delay=20p fall_delay=20p
+Aseq [dclk drst_n dstart dsampled dhigh dhigh dhigh dhigh dhigh dlow dhigh dlow dlow dlow] [den dready] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/cosim/lingm_seq_cosim.so" delay=0.5n
+Aout [den dready] [en_seq ready] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=0.2n t_fall=0.2n
+
+* EN BUFFER
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Xenbuf en en_seq vdig 0 sg13g2_buf_1
+
+.save v(outp) v(en) v(ready)
 
 .control
 set num_threads=1
 set wr_singlescale
 tran 10n 61u 0 20n
-wrdata wake_pos.txt v(outp)
+wrdata wake_pos.txt v(outp) v(en) v(ready)
 alterparam vdiff=-0.1
 reset
 tran 10n 61u 0 20n
-wrdata wake_neg.txt v(outp)
+wrdata wake_neg.txt v(outp) v(en) v(ready)
 .endc
 .end

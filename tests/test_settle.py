@@ -10,7 +10,9 @@ import settle  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "settle.py")
 TON = 1e-6
-TIME = np.linspace(0, 61e-6, 6101)
+STOP = 61e-6
+TIME = np.linspace(0, STOP, 6101)
+VDIG = 1.2
 
 
 def wake(step, tau):
@@ -19,13 +21,20 @@ def wake(step, tau):
     return 0.5 + step * rise
 
 
-def write(folder, name, value):
-    np.savetxt(os.path.join(folder, f"wake_{name}.txt"), np.column_stack([TIME, value]))
+def logic(edge, level=VDIG):
+    """A logic signal rising linearly from 0 to level over 10 ns from edge."""
+    return level * np.clip((TIME - edge) / 10e-9, 0, 1)
+
+
+def write(folder, name, value, en=None, ready=None, time=TIME):
+    en = logic(TON - 5e-9) if en is None else en
+    ready = logic(21e-6 - 5e-9) if ready is None else ready
+    np.savetxt(os.path.join(folder, f"wake_{name}.txt"), np.column_stack([time, value, en, ready]))
 
 
 def run_script(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT, "--ton", "1e-6"], env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, SCRIPT, "--stop", "61e-6"], env=env, capture_output=True, text=True)
 
 
 def figures(output):
@@ -135,6 +144,72 @@ def test_script_prints_the_slower_run(tmp_path, slow_run):
     values = figures(result.stdout)
     assert values["settle_us"] == pytest.approx(3 * 4.605, rel=0.01)
     assert values[f"settle_{slow_run}_us"] == values["settle_us"]
+    # ready 20 us after en, so the slower run leaves the smaller margin
+    assert values["ready_margin_us"] == pytest.approx(20 - 3 * 4.605, rel=0.01)
+
+
+def test_rising_edge_at_half_the_final_level():
+    # en climbs 0 to 1.2 V from 2.0 to 2.1 us, so it passes 0.6 V at 2.05 us
+    time = np.linspace(0, 4e-6, 4001)
+    en = np.interp(time, [0, 2.0e-6, 2.1e-6, 4e-6], [0, 0, 1.2, 1.2])
+    assert settle.rising_edge(time, en, "en") == pytest.approx(2.05e-6, abs=1e-10)
+
+
+def test_settling_is_timed_from_the_en_edge(tmp_path):
+    # the edge at 3 us, not a fixed 1 us: the same wake then settles in 4.605 tau from it
+    late = TON + 2e-6
+    value = 0.5 + 0.1 * (1 - np.exp(-np.clip(TIME - late, 0, None) / 1e-6))
+    write(tmp_path, "pos", value, en=logic(late - 5e-9))
+    write(tmp_path, "neg", wake(-0.1, 1e-6))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["en_pos_us"] == pytest.approx(3.0, abs=1e-3)
+    assert values["en_neg_us"] == pytest.approx(1.0, abs=1e-3)
+    assert values["settle_pos_us"] == pytest.approx(4.605, rel=0.01)
+    assert values["ready_pos_us"] == pytest.approx(18.0, abs=1e-3)
+    assert values["ready_neg_us"] == pytest.approx(20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "en",
+    [
+        VDIG - logic(TON - 5e-9),                                   # falling instead of rising
+        np.zeros_like(TIME),                                        # never rises
+        VDIG * np.ones_like(TIME),                                  # high from the start
+        logic(TON - 5e-9) - logic(5e-6) + logic(6e-6),              # a second rising edge
+        logic(TON - 5e-9, level=0.3),                               # too small to be a logic level
+    ],
+    ids=["falling", "missing", "stuck_high", "twice", "small"],
+)
+def test_script_fails_without_one_clean_en_edge(tmp_path, en):
+    write(tmp_path, "pos", wake(0.1, 1e-6), en=en)
+    write(tmp_path, "neg", wake(-0.1, 1e-6))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_script_fails_without_ready(tmp_path):
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    write(tmp_path, "neg", wake(-0.1, 1e-6), ready=np.zeros_like(TIME))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_script_fails_on_a_run_that_stopped_early(tmp_path):
+    # the run ends at 40 us of 61 us, long enough for a final value
+    short = TIME <= 40e-6
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    np.savetxt(
+        os.path.join(tmp_path, "wake_neg.txt"),
+        np.column_stack([TIME, wake(-0.1, 1e-6), logic(TON - 5e-9), logic(21e-6 - 5e-9)])[short],
+    )
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "stopped at 40.000 us" in result.stderr
 
 
 def test_script_fails_on_missing_run(tmp_path):
@@ -146,7 +221,7 @@ def test_script_fails_on_missing_run(tmp_path):
 
 def test_script_fails_on_garbled_run(tmp_path):
     write(tmp_path, "pos", wake(0.1, 1e-6))
-    (tmp_path / "wake_neg.txt").write_text("0 0.5\n1e-6 oops\n")
+    (tmp_path / "wake_neg.txt").write_text("0 0.5 0 0\n1e-6 oops 0 0\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "settle_us" not in result.stdout

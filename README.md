@@ -122,9 +122,11 @@ run above.
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines,
-not part of this repository), ngspice 45, KLayout 0.30 with Magic and Netgen
-(which signoff drives for DRC, LVS and extraction), the Python package klayout
-for the rule scripts, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` runs
+not part of this repository), ngspice 45 with its vlnggen script, Verilator 5
+and g++ (which build the sequencer for the wake bench's d_cosim), KLayout 0.30
+with Magic and Netgen (which signoff drives for DRC, LVS and extraction), the
+Python package klayout for the rule scripts, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `signoff` runs
 the benches in benches/ at the corners of the locked specification (copied to
 signoff/lingm.limits.toml and signoff/gm_core.limits.toml) and holds each figure
 to its limit. signoff/gm_core.toml also checks the drawn core's DRC and LVS and
@@ -132,9 +134,10 @@ extracts it. Only `SIGNOFF PASS` on its last line is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which is printed before every run.
 
-    make         # draw gm_core, then every bench at the typical corner, with its figures
+    make         # draw gm_core and build the sequencer, then every bench at the typical corner
     make gds     # draw gm_core into build/gds/gm_core.gds
-    make test    # what CI runs: the script tests, make gds, make rules, then signoff run on each configuration
+    make cosim   # build the sequencer into build/cosim/lingm_seq_cosim.so for the wake bench
+    make test    # what CI runs: the script tests, make gds, make rules, make cosim, then signoff run on each configuration
 
 `make offset-sweep` runs 300 seeded mismatch runs of the offset bench, longer
 than CI allows; its last result is kept in the design note.

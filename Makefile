@@ -46,7 +46,7 @@ rules:
 plots: gds
 	$(KLAYOUT) -r layout/plot_gm_core.py
 
-signoff:
+signoff: cosim
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -94,31 +94,27 @@ def main():
     if not folder:
         raise SystemExit("SIGNOFF_DIR is not set")
 
-    # read and check both runs before printing any figure
-    runs = []
+    # measure both runs before printing any figure
+    results = []
     for name, sign in (("pos", 1), ("neg", -1)):
         path = os.path.join(folder, f"wake_{name}.txt")
         time, outp, en, ready = read_waveform(path, args.stop)
         ton = rising_edge(time, en, f"{path}: en")
         tready = rising_edge(time, ready, f"{path}: ready")
-        runs.append((name, sign, time, outp, ton, tready))
-
-    worst = 0.0
-    shares = []
-    margins = []
-    for name, sign, time, outp, ton, tready in runs:
         settle = settle_time(time, outp, sign, ton)
+        # a run that missed its step has no overshoot to speak of
+        share = overshoot(time, outp, sign, ton) * 100 if settle < time[-1] - ton else None
+        results.append((name, ton, settle, tready - ton, share))
+
+    for name, ton, settle, ready, share in results:
         print(f"en_{name}_us = {ton * 1e6:.4f}")
         print(f"settle_{name}_us = {settle * 1e6:.4f}")
-        print(f"ready_{name}_us = {(tready - ton) * 1e6:.4f}")
-        worst = max(worst, settle)
-        margins.append(tready - ton - settle)
-        # a run that missed its step has no overshoot to speak of
-        if settle < time[-1] - ton:
-            shares.append(overshoot(time, outp, sign, ton) * 100)
-            print(f"overshoot_{name}_pct = {shares[-1]:.2f}")
-    print(f"settle_us = {worst * 1e6:.4f}")
-    print(f"ready_margin_us = {min(margins) * 1e6:.4f}")
+        print(f"ready_{name}_us = {ready * 1e6:.4f}")
+        if share is not None:
+            print(f"overshoot_{name}_pct = {share:.2f}")
+    print(f"settle_us = {max(result[2] for result in results) * 1e6:.4f}")
+    print(f"ready_margin_us = {min(result[3] - result[2] for result in results) * 1e6:.4f}")
+    shares = [result[4] for result in results if result[4] is not None]
     if len(shares) == 2:
         print(f"overshoot_pct = {max(shares):.2f}")
 

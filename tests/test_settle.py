@@ -26,10 +26,10 @@ def logic(edge, level=VDIG):
     return level * np.clip((TIME - edge) / 10e-9, 0, 1)
 
 
-def write(folder, name, value, en=None, ready=None, time=TIME):
+def write(folder, name, value, en=None, ready=None):
     en = logic(TON - 5e-9) if en is None else en
     ready = logic(21e-6 - 5e-9) if ready is None else ready
-    np.savetxt(os.path.join(folder, f"wake_{name}.txt"), np.column_stack([time, value, en, ready]))
+    np.savetxt(os.path.join(folder, f"wake_{name}.txt"), np.column_stack([TIME, value, en, ready]))
 
 
 def run_script(folder):
@@ -185,6 +185,15 @@ def test_settling_is_timed_from_the_en_edge(tmp_path):
 def test_script_fails_without_one_clean_en_edge(tmp_path, en):
     write(tmp_path, "pos", wake(0.1, 1e-6), en=en)
     write(tmp_path, "neg", wake(-0.1, 1e-6))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_script_fails_on_an_en_edge_too_late_for_a_final_value(tmp_path):
+    # the second run's edge at 58 us leaves less than the 5 us final span, so neither run prints
+    write(tmp_path, "pos", wake(0.1, 1e-6))
+    write(tmp_path, "neg", wake(-0.1, 1e-6), en=logic(58e-6), ready=logic(59e-6))
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout

@@ -11,6 +11,7 @@ import settle  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "model", "blocks")
 TON = 1.0e-6
+STOP = 61.0e-6   # both wake runs, model and circuit
 SOURCE_OHM = 10.0e3  # bench source resistance of each input
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -37,7 +38,9 @@ def ngspice(block, params=None):
         handle.write("\n".join(lines) + "\n" + body)
     log = os.path.join(FOLDER, block + ".log")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=FOLDER, stdout=handle, stderr=subprocess.STDOUT)
+        # the benches' includes name $ROOT, which ngspice takes from the environment
+        done = subprocess.run(["ngspice", "-b", deck], cwd=FOLDER, stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, ROOT=ROOT))
     output = open(log).read()
     if done.returncode != 0 or FAILURE.search(output):
         raise SystemExit(f"ngspice failed on block {block}, see {log}")
@@ -202,7 +205,10 @@ def model_wake(parameters, vdd):
 
 
 def table_wave(name):
-    return settle.read_waveform(os.path.join(FOLDER, name))
+    time, value = table(name, 1)
+    if np.any(np.diff(time) <= 0) or time[-1] < STOP - 1e-9:
+        raise SystemExit(f"{name}: time does not rise to the stop time of {STOP * 1e6:g} us")
+    return time, value[:, 0]
 
 
 def circuit_wake():

@@ -8,7 +8,8 @@ Ven ens 0 pulse({enable_low} {vdig} {ton} 10n 10n 1 2)
 Ren ens en 1k
 
 * COMMON MODE AND INPUTS
-Vcm cms 0 0.5
+.param vcm=0.5
+Vcm cms 0 {vcm}
 Rcm cms vcm 10k
 Rsp sp inp 10k
 Rsn sn inn 10k

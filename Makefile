@@ -3,7 +3,16 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test unit gds rules plots signoff offset-sweep clean
+# DATASHEET RUNS
+SIM := signoff sim -j 2 $(CONFIG)
+CURVES := build/curves
+VCM_SWEEP := 0.20,0.22,0.24,0.26,0.28,0.30,0.32,0.34,0.36,0.38,0.40,0.42,0.44,0.46,0.48,0.50,0.52,0.54,0.56,0.58,0.60,0.62,0.64,0.66,0.68,0.70,0.72,0.74,0.76
+# vamp on each input, 50 to 500 mVpp differential
+AMPLITUDES := 0.0125,0.025,0.05,0.075,0.1,0.125
+# optional table of the model's THD against amplitude, drawn beside the transistors'
+THD_MODEL :=
+
+.PHONY: all test unit gds rules plots signoff offset-sweep curves vcm-window rejection pd-split clean
 
 all: gds
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -34,6 +43,36 @@ signoff:
 # 300 seeded mismatch runs of the offset bench, longer than CI; its result is kept in the design note
 offset-sweep:
 	signoff sim $(CONFIG) offset --corner tt --samples 300
+
+# The datasheet's curves at tt into doc/, which needs matplotlib (CI does not install it).
+# sim exits 1 on the noise bench while its row misses the budget; the exit is ignored
+# there, and a broken run leaves no data, so the plot stops.
+curves: gds
+	$(SIM) ac --corner tt --out $(CURVES)/ac
+	$(SIM) wake --corner tt --out $(CURVES)/wake
+	-$(SIM) noise --corner tt --out $(CURVES)/noise
+	$(SIM) thd_sweep --corner tt --at vamp=$(AMPLITUDES) --out $(CURVES)/thd
+	python3 benches/sweep_figures.py $(CURVES)/thd/spec/thd_sweep vamp thd_db --corner tt --scale 4000 --label amplitude_mvpp > $(CURVES)/thd_amplitude.txt
+	python3 doc/plot_curves.py --out doc \
+	  --ac $(CURVES)/ac/spec/ac/tt/ac_response.txt \
+	  --thd $(CURVES)/thd_amplitude.txt $(if $(THD_MODEL),--thd-model $(THD_MODEL)) \
+	  --wake-pos $(CURVES)/wake/spec/wake/tt/wake_pos.txt --wake-neg $(CURVES)/wake/spec/wake/tt/wake_neg.txt \
+	  --noise $(CURVES)/noise/spec/noise/tt/noise_density.txt
+
+# THD at 200 mVpp over vcm at tt, slow and fast, and the window around 0.50 V that meets -36 dB
+vcm-window: gds
+	$(SIM) thd_sweep --corner tt,slow,fast --at vcm=$(VCM_SWEEP) --out $(CURVES)/vcm_window
+	python3 benches/vcm_window.py $(CURVES)/vcm_window/spec/thd_sweep > $(CURVES)/vcm_window.md
+	@cat $(CURVES)/vcm_window.md
+
+# PSRR and common-mode rejection, without mismatch and over 30 mismatch samples
+rejection: gds
+	$(SIM) rejection --corner tt,slow,fast --out $(CURVES)/rejection
+	$(SIM) rejection --corner tt,slow,fast --samples 30 --out $(CURVES)/rejection_mismatch
+
+# disabled current of each block at the fast corner
+pd-split: gds
+	$(SIM) pd_split --corner fast --out $(CURVES)/pd_split
 
 clean:
 	rm -rf build spec

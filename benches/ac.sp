@@ -7,10 +7,12 @@ Vsn sn 0 dc 0.5 ac 0.5 180
 
 .control
 set num_threads=1
+set wr_singlescale
 ac dec 40 100 100meg
 let h = v(outp)/(v(inp)-v(inn))
 let hdb = db(h)
 let hph = 180/pi*cph(h)
+wrdata ac_response.txt hdb hph
 meas ac gain1k find hdb at=1k
 meas ac phase1k find hph at=1k
 let gain = gain1k

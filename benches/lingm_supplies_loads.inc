@@ -4,7 +4,8 @@ Vbsup bsup 0 {vdd}
 Iref bsup ibias 100n
 
 * COMMON MODE AND INPUTS
-Vcm cms 0 0.5
+.param vcm=0.5
+Vcm cms 0 {vcm}
 Rcm cms vcm 10k
 Rsp sp inp 10k
 Rsn sn inn 10k

@@ -3,7 +3,7 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test unit model-check gds rules plots signoff offset-sweep clean
+.PHONY: all test unit model-check seq gds rules plots signoff offset-sweep clean
 
 all: gds
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -16,6 +16,11 @@ unit:
 # the model's testbench in Icarus Verilog and Verilator
 model-check:
 	model/check_model.sh
+
+# the sequencer's bench in Icarus Verilog and Verilator, and its reset test, outside signoff
+seq:
+	rm -rf build/seq && mkdir -p build/seq
+	SIGNOFF_DIR=$(CURDIR)/build/seq bash benches/seq/run_seq.sh
 
 gds:
 	$(KLAYOUT) -r layout/gm_core.py

@@ -3,7 +3,7 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test unit model-check seq gds rules plots signoff offset-sweep clean
+.PHONY: all test unit model-check seq flow gds rules plots signoff offset-sweep clean
 
 all: gds
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -21,6 +21,11 @@ model-check:
 seq:
 	rm -rf build/seq && mkdir -p build/seq
 	SIGNOFF_DIR=$(CURDIR)/build/seq bash benches/seq/run_seq.sh
+
+# the sequencer through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
 
 gds:
 	$(KLAYOUT) -r layout/gm_core.py

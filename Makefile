@@ -1,5 +1,5 @@
 CONFIG := signoff/lingm.toml
-BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
+BENCHES := func thd thd300 ac wake power pd offset loop bias headroom seq flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

@@ -132,8 +132,15 @@ extracts it. Only `SIGNOFF PASS` on its last line is signed
 off; `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which is printed before every run.
 
+The sequencer (rtl/lingm_seq.sv) also needs Icarus Verilog 13 and Verilator 5
+for its bench and reset test, and OpenROAD with Yosys and the OpenROAD flow
+scripts under `$FLOW_HOME` for its flow, which runs in about 1.5 minutes on two
+threads.
+
     make         # draw gm_core, then every bench at the typical corner, with its figures
     make gds     # draw gm_core into build/gds/gm_core.gds
+    make seq     # the sequencer's bench around the model and its reset test, into build/seq
+    make flow    # the sequencer through the OpenROAD flow at 50 MHz, into build/flow
     make test    # what CI runs: the script tests, make gds, make rules, then signoff run on each configuration
 
 `make offset-sweep` runs 300 seeded mismatch runs of the offset bench, longer

@@ -122,9 +122,11 @@ run above.
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines,
-not part of this repository), ngspice 45, KLayout 0.30 with Magic and Netgen
-(which signoff drives for DRC, LVS and extraction), the Python package klayout
-for the rule scripts, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` runs
+not part of this repository), ngspice 45 with its vlnggen script, Verilator 5
+and g++ (which build the sequencer for the wake bench's d_cosim), KLayout 0.30
+with Magic and Netgen (which signoff drives for DRC, LVS and extraction), the
+Python package klayout for the rule scripts, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `signoff` runs
 the benches in benches/ at the corners of the locked specification (copied to
 signoff/lingm.limits.toml and signoff/gm_core.limits.toml) and holds each figure
 to its limit. signoff/gm_core.toml also checks the drawn core's DRC and LVS and
@@ -137,11 +139,12 @@ for its bench and reset test, and OpenROAD with Yosys and the OpenROAD flow
 scripts under `$FLOW_HOME` for its flow, which runs in about 1.5 minutes on two
 threads.
 
-    make         # draw gm_core, then every bench at the typical corner, with its figures
+    make         # draw gm_core and build the sequencer, then every bench at the typical corner
     make gds     # draw gm_core into build/gds/gm_core.gds
+    make cosim   # build the sequencer into build/cosim/lingm_seq_cosim.so for the wake bench
     make seq     # the sequencer's bench around the model and its reset test, into build/seq
     make flow    # the sequencer through the OpenROAD flow at 50 MHz, into build/flow
-    make test    # what CI runs: the script tests, make gds, make rules, then signoff run on each configuration
+    make test    # what CI runs: the script tests, make gds, make rules, make cosim, then signoff run on each configuration
 
 `make offset-sweep` runs 300 seeded mismatch runs of the offset bench, longer
 than CI allows; its last result is kept in the design note.

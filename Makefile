@@ -1,5 +1,5 @@
 CONFIG := signoff/lingm.toml
-BENCHES := func thd thd300 ac wake power pd offset loop bias headroom
+BENCHES := func thd thd300 ac wake power pd offset loop bias headroom seq flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
@@ -14,7 +14,7 @@ AMPLITUDES := 0.0125,0.025,0.05,0.075,0.1,0.125
 # optional table of the model's THD against amplitude, drawn beside the transistors'
 THD_MODEL :=
 
-.PHONY: all test unit model-check gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves vcm-window rejection pd-split clean
+.PHONY: all test unit model-check seq flow gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves vcm-window rejection pd-split clean
 .DELETE_ON_ERROR:
 
 all: gds cosim
@@ -28,6 +28,16 @@ unit:
 # the model's testbench in Icarus Verilog and Verilator
 model-check:
 	model/check_model.sh
+
+# the sequencer's bench in Icarus Verilog and Verilator, and its reset test, outside signoff
+seq:
+	rm -rf build/seq && mkdir -p build/seq
+	SIGNOFF_DIR=$(CURDIR)/build/seq bash benches/seq/run_seq.sh
+
+# the sequencer through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
 
 gds:
 	$(KLAYOUT) -r layout/gm_core.py

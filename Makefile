@@ -120,7 +120,7 @@ spectra: model-params
 
 duty-cycle: model-params
 	rm -rf build/duty
-	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -I$(MODEL_PARAMS) --top-module duty_tb \
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style -I$(MODEL_PARAMS) --top-module duty_tb \
 	    -Mdir build/duty -o duty_tb rtl/lingm_seq.sv model/lingm_model.sv model/duty_tb.sv >/dev/null
 	@for wake in 10 7 6; do echo "wake count $$wake us:"; build/duty/duty_tb +vdd=0.85 +wake_us=$$wake | grep ' = '; done
 

@@ -22,7 +22,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# Filler cells only: signoff's closing notes for ihp-sg13g2 leave the decap cells out.
+# Filler cells only, because decap cells break rule M1.b on this kit.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # PINS

@@ -61,6 +61,10 @@ def main():
             table.write(f"{amplitude},{distortion:.2f},{gain:.3f}\n")
             print(f"model {args.corner} 10 kHz {amplitude} mVpp: thd_db = {distortion:.2f}, gain_db = {gain:.3f}")
 
+    # the same curve as two plain columns, for the datasheet's plot
+    rows = np.loadtxt(os.path.join(args.out, "thd_vs_amplitude.csv"), delimiter=",", skiprows=1, ndmin=2)
+    np.savetxt(os.path.join(args.out, "thd_model_amplitude.txt"), rows[:, :2], fmt="%g")
+
     with open(os.path.join(args.out, "thd_vs_frequency.csv"), "w") as table:
         table.write("frequency_hz,thd_db,gain_db\n")
         for frequency in FREQUENCIES_HZ:

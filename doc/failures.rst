@@ -131,3 +131,55 @@ Bench errors
 - The headroom bench probed unit 1 as ``x3.x1.tail``. The extracted gm_core is
   flat, so its inner nets are named ``x1_tail``, and node a1 is now a net of
   lingm; the probes were renamed.
+
+Input noise above the plan's budget
+-----------------------------------
+
+The plan budgeted 300 nV/sqrt(Hz) of input noise at 10 kHz. The noise bench
+gives 418 nV/sqrt(Hz) at tt and 385 to 457 over the five corners on the
+extracted core, and the schematic gives the same figures. A breakdown by
+device showed why:
+
+- Six devices feed outp directly: MPB2 and its copy MPP, MPB1 and MPC1, MNC1
+  and MNP. The kit's PMOS at 0.25 uA makes 1.3 times the shot noise of its
+  current, so the copies and resistors alone come to about 260 nV/sqrt(Hz) at
+  tt and 300 at slow. That floor follows sqrt(q V_B R) and no sizing moves it.
+- The amplifier adds 304 nV/sqrt(Hz) at tt, 31 % of it flicker. The input pair
+  runs at a gm/Id of only 14.7, because its narrow 1u/20u fingers were chosen
+  for M2's headroom, so the loads' white noise dominates.
+
+Three attempts were simulated on the schematic, one bench and corner at a time:
+
+.. list-table:: Noise attempts (schematic runs)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - noise at 10 kHz, tt / slow (nV/sqrt(Hz))
+     - what else moved
+   * - base
+     - as built
+     - 418 / 440
+     -
+   * - 1
+     - M3 and M4 at four times the gate area (8u/6u), same W/L
+     - 394 / 418
+     - phase margin at slow 49.5 deg
+   * - 2
+     - pair 2u/10u, loads 12u/6u, four 16u/4u fingers for MPB, MPC and the
+       PMOS copies, same currents
+     - 342 / 373
+     - M2 headroom at slow_lowr 122.6 mV; the wake at slow found no operating
+       point
+   * - 3
+     - four times the tail current, larger pair, loads and copies, Cc about
+       4.7 pF
+     - 295 / 331
+     - power 7.25 uW, wake 9.8 us at slow (over the 8 us stretch), phase
+       margin at slow 48.1 deg
+
+None meets the budget at slow, and at 0.8 V the slow corner's floor alone is
+300 nV/sqrt(Hz), so the budget is out of reach without a change of
+architecture (copies degenerated or in strong inversion) or more supply. The
+circuit is left as built, and the project's row input_noise stays listed as
+unmet with its best figure.

@@ -40,28 +40,33 @@ kit's PCells, and every bench simulates its extraction.
 | en | in | enable, active high at the logic supply (1.08 to 1.32 V) |
 | outp, outn | out | currents of ±vd/R, each into R_L = R to vcm with 0.2 pF |
 
-The design is described in doc/design_note.rst, the review findings in
-doc/design_review.rst and the failures met on the way in doc/failures.rst.
+The datasheet is doc/datasheet.rst. The design is described in
+doc/design_note.rst, the review findings in doc/design_review.rst and the
+failures met on the way in doc/failures.rst.
 
 ## Results
 
 The figures below are those of the sign-off run made by `bash .ci/run` on a
-clean clone of commit e5f6a3d (2026-12-25, signoff 1.6c, 90 s with installs),
-copied from the spec/values.csv of both configurations. Every bench simulates
-gm_core as extracted from its drawing (capacitance only), with bias_tree and
-batt_bias from their schematics; those rows are marked extracted, although
-values.csv calls such a mixed bench schematic. battery_voltage comes from the
-bias blocks alone and is marked schematic. The corners tt, slow and fast are the
-specification's; slow_lowr (ss, 0.8 V, 0 C, low resistors) and fast_lowv (ff,
-0.8 V, 70 C, high resistors) are the project's own crossings of the
-specification's ranges. The offset cell gives the mean less and plus three
-sigmas of 30 seeded runs; phase margin is the smallest over both units, vd = 0
-and ±100 mV, and both loads; function_mismatch gives the lowest and highest of
-30 seeded runs at each corner. gm_core's own run ended in `SIGNOFF PASS` (DRC
-clean, LVS match, core_thd met); lingm's ended in `SIGNOFF OPEN`, and every
-failing item is in signoff/pending. The lock check printed N/A in the clean
-clone only because ../shared is not beside it; in the working tree it compares
-the lock and passes.
+clean clone of commit 8a830d0 (2026-12-25, signoff 1.6c, 186 s with installs,
+empty HOME), copied from the spec/values.csv of both configurations. Every
+bench simulates gm_core as extracted from its drawing (capacitance only), with
+bias_tree and batt_bias from their schematics; those rows are marked extracted,
+although values.csv calls such a mixed bench schematic. battery_voltage comes
+from the bias blocks alone and is marked schematic. model_wake compares the
+real-number model, built from block simulations at the corner, with the
+extracted circuit. The corners tt, slow and fast are the specification's;
+slow_lowr (ss, 0.8 V, 0 C, low resistors) and fast_lowv (ff, 0.8 V, 70 C, high
+resistors) are the project's own crossings of the specification's ranges. The
+offset cell gives the mean less and plus three sigmas of 30 seeded runs; phase
+margin is the smallest over both units, vd = 0 and ±100 mV, and both loads;
+function_mismatch gives the lowest and highest of 30 seeded runs at each
+corner. The logic rows have no process corner.
+
+gm_core's own run ended in `SIGNOFF PASS` (DRC clean, LVS match, core_thd met,
+its layout fault caught). lingm's ended in `SIGNOFF OPEN`: every row of the
+specification is met and its four faults are caught, and the one failing item
+is the project's own noise budget input_noise, listed in signoff/pending after
+three recorded attempts. The lock check compared both locked files and passed.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status |
 |---|---|---|---|---|---|---|---|---|
@@ -72,27 +77,55 @@ the lock and passes.
 | core_thd (gm_core) | ≤ -36 | dB | -57.0 | -56.5 | -55.7 |  |  | met, extracted |
 | gain | ±0.5 | dB | -0.075 | -0.093 | -0.110 | -0.138 | -0.095 | met, extracted |
 | bandwidth | ≥ 250 | kHz | 630.5 | 772.1 | 437.5 | 603.3 | 554.1 | met, extracted |
-| settle | ≤ 25 | us | 6.07 | 7.10 | 5.74 | 7.53 | 5.02 | met, extracted |
+| settle | ≤ 25 | us | 6.07 | 7.10 | 5.74 | 7.53 | 5.02 | met, extracted, sequencer in d_cosim |
 | power | ≤ 8 | uW | 5.13 |  |  |  |  | met, extracted |
 | idd_off | ≤ 20 | nA |  |  | 15.0 |  |  | met, extracted |
 | offset | ±15 (3σ, 30 runs) | mV | -8.70 / 8.81 |  |  |  |  | met, extracted |
 | phase_margin | ≥ 45 | deg | 64.8 | 57.6 | 73.6 | 68.6 | 65.2 | met, extracted |
+| model_wake | ≤ 15 | % | 2.25 | 2.12 | 4.55 | 3.17 | 9.52 | met, model against extracted |
+| seq_bench | 0 failures |  | 0 |  |  |  |  | met, RTL and model |
+| seq_reset | 0 unknown |  | 0 |  |  |  |  | met, RTL |
+| flow_violations | 0 |  | 0 |  |  |  |  | met, OpenROAD flow |
+| slack_slow | ≥ 0 | ns | 0.420 |  |  |  |  | met, OpenROAD flow |
+| slack_fast | ≥ 0 | ns | 0.179 |  |  |  |  | met, OpenROAD flow |
 | wake_fast | ≤ 8 (stretch) | us | 6.07 | 7.10 | 5.74 | 7.53 | 5.02 | met, extracted |
 | thd_300mv | ≤ -40 (stretch) | dB | -49.0 | -48.9 | -47.3 | -46.4 | -47.2 | met, extracted |
 | battery_voltage | 85 to 115 (own) | mV | 100.3 | 101.5 | 97.5 | 90.8 | 107.3 | met, schematic |
 | headroom_m2 | ≥ 100 (own) | mV | 223.7 | 157.6 | 293.0 | 150.1 | 207.4 | met, extracted |
 | headroom_m1 | ≥ 100 (own) | mV | 234.7 | 159.4 | 321.5 | 169.1 | 214.5 | met, extracted |
-| model_wake | ≤ 15 | % |  |  |  |  |  | not built, pending |
-| seq_bench | 0 failures |  |  |  |  |  |  | not built, pending |
-| seq_reset | 0 unknown |  |  |  |  |  |  | not built, pending |
-| flow_violations | 0 |  |  |  |  |  |  | not built, pending |
-| slack_slow | ≥ 0 | ns |  |  |  |  |  | not built, pending |
-| slack_fast | ≥ 0 | ns |  |  |  |  |  | not built, pending |
+| rhigh_noise | 0.9 to 1.01 (own) |  | 0.995 | 0.994 | 0.995 | 0.994 | 0.993 | met, extracted |
+| input_noise | ≤ 300 (own, plan's budget) | nV/√Hz | 418 | 440 | 410 | 385 | 457 | unmet, extracted, pending after three attempts |
 
-The wake bench also prints the overshoot of outp beyond its final step, which no
-row judges: 52.5 % at tt, 57.0 % at slow, 40.0 % at fast, 42.2 % at slow_lowr
-and 55.1 % at fast_lowv (extracted, same run). The unit with the larger battery
-current wakes first.
+The slack rows are the worst of setup and hold at the flow's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate; both are
+hold, and setup slack is about 15 ns at 50 MHz. The wake bench also prints the
+overshoot of outp beyond its final step, which no row judges: 52.5 % at tt,
+56.9 % at slow, 40.0 % at fast, 42.2 % at slow_lowr and 55.1 % at fast_lowv.
+The unit with the larger battery current wakes first. The datasheet
+(doc/datasheet.rst) gives these figures with the integrator's figures that no
+row holds: noise, rejection, the input common-mode window, the disabled
+current's split, the model's long spectra and a 1000-sample duty cycle.
+
+![gain and phase](doc/curve_gain_phase.png) ![THD against amplitude](doc/curve_thd.png)
+![wake](doc/curve_wake.png) ![input noise](doc/curve_noise.png)
+
+## Model and sequencer
+
+model/lingm_model.sv is a real-number SystemVerilog model of lingm with its
+ports: each unit's loop with its dominant pole, the one-sided battery cut-off
+and the low-side limit, clipping, offset, the bias wake and each unit's own
+wake. The model bench (model/model_bench.py, a signoff command bench) takes its
+parameters from block simulations at each corner, each block loaded by its
+next stage, and compares the model's wake with the whole circuit's. The model's
+own testbench runs in Icarus Verilog and Verilator (`make model-check`).
+
+rtl/lingm_seq.sv raises en on a start request, raises ready after a programmed
+number of clock cycles and drops en after the sample. Its testbench drives the
+model and runs in Icarus Verilog and Verilator, a reset test in Icarus counts
+unknown outputs, and flow/run_flow.sh takes it through the stock OpenROAD flow
+on ihp-sg13g2 at 50 MHz (88 cells). In the wake bench it runs as event-driven
+logic through ngspice's d_cosim, with only its en buffer (the kit's
+sg13g2_buf_1 on vdig) on transistors.
 
 ## Layout
 
@@ -110,13 +143,15 @@ from N+ active to a substrate tie 15.1 um) and the space beside wide metal
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of
-the project, and the check named must then fail. All three were caught in the
+the project, and the check named must then fail. All five were caught in the
 run above.
 
 | fault | slip | check that catches it |
 |---|---|---|
 | crossed_outputs | gm_core's outputs crossed where lingm instantiates it, so outp carries -vd/R | lingm function_tt (gain printed as failing when outp is not within 45 degrees of vd) |
 | nb_switch_polarity | bias_tree's nb pull-down gated by en, so both tails stay dead when enabled | lingm settle (the run length is printed when outp - vcm misses the window a working part can reach) |
+| bias_left_on | lingm ties the enables of bias_tree and batt_bias to vdd, so the bias is already up at en | lingm model_wake (the model's wake reads 28 % longer than the faulted circuit's at tt and 33 % at slow) |
+| ready_one_count_early | the sequencer leaves its wake state with two counts left, so ready rises one edge early | lingm seq_bench |
 | resistor_strings_joined | in the layout script, unit 1's upper resistor link lands on a segment of unit 2 (rebuilt by `make gds`) | gm_core lvs |
 
 ## Sign-off
@@ -144,7 +179,12 @@ threads.
     make cosim   # build the sequencer into build/cosim/lingm_seq_cosim.so for the wake bench
     make seq     # the sequencer's bench around the model and its reset test, into build/seq
     make flow    # the sequencer through the OpenROAD flow at 50 MHz, into build/flow
-    make test    # what CI runs: the script tests, make gds, make rules, make cosim, then signoff run on each configuration
+    make model-check  # the model's testbench in Icarus Verilog and Verilator
+    make test    # what CI runs: the script tests, make model-check, make gds, make rules, make cosim, then signoff run on each configuration
 
-`make offset-sweep` runs 300 seeded mismatch runs of the offset bench, longer
-than CI allows; its last result is kept in the design note.
+Longer runs are make targets outside CI, and their results are kept in the
+datasheet or the design note: `make offset-sweep` (300 seeded mismatch runs of
+the offset bench), `make spectra` (the model's THD against amplitude and
+frequency beside the transistors at 200 and 300 mVpp), `make duty-cycle` (1000
+samples of sequencer and model), `make rejection`, `make vcm-window`, `make
+pd-split` and `make curves` (the datasheet's PNGs, which needs matplotlib).

@@ -131,6 +131,17 @@ Bench errors
 - The headroom bench probed unit 1 as ``x3.x1.tail``. The extracted gm_core is
   flat, so its inner nets are named ``x1_tail``, and node a1 is now a net of
   lingm; the probes were renamed.
+- The model bench's first crossing search took the first sample beyond a
+  level rather than a true crossing, so on a waveform that started beyond the
+  level it extrapolated far outside the run. Its test of a falling waveform
+  searched upwards showed it; the search now needs a sample on each side.
+- The model bench first passed $ROOT only into its own decks, and ngspice
+  stopped on the benches' nested include of the shared sources. It now gives
+  ngspice ROOT in the environment.
+- A first circuit fault for the model row tied only bias_tree's enable to vdd.
+  The model's wake error reached only 16 % at tt, too close to the 15 % limit
+  to be caught at every corner, so the fault ties batt_bias's enable high as
+  well (28 % at tt, 33 % at slow).
 
 Input noise above the plan's budget
 -----------------------------------

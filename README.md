@@ -150,7 +150,7 @@ run above.
 |---|---|---|
 | crossed_outputs | gm_core's outputs crossed where lingm instantiates it, so outp carries -vd/R | lingm function_tt (gain printed as failing when outp is not within 45 degrees of vd) |
 | nb_switch_polarity | bias_tree's nb pull-down gated by en, so both tails stay dead when enabled | lingm settle (the run length is printed when outp - vcm misses the window a working part can reach) |
-| bias_left_on | lingm ties the enables of bias_tree and batt_bias to vdd, so the bias is already up at en | lingm model_wake (the model's wake reads 28 % longer than the faulted circuit's at tt and 33 % at slow) |
+| bias_left_on | lingm ties the enables of bias_tree and batt_bias to vdd, so the bias is already up at en | lingm model_wake (in single-corner runs of the faulted copy, the model's wake read 28 % longer than the circuit's at tt and 33 % at slow) |
 | ready_one_count_early | the sequencer leaves its wake state with two counts left, so ready rises one edge early | lingm seq_bench |
 | resistor_strings_joined | in the layout script, unit 1's upper resistor link lands on a segment of unit 2 (rebuilt by `make gds`) | gm_core lvs |
 

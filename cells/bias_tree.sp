@@ -16,9 +16,4 @@ XMNI en_b en vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XMSN nb en_b vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; L = 2 um so its leakage steals little of ibias
 XMSP pb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; small, en above vdd keeps it off
 
-* WIRE ESTIMATES
-Cw_ibias ibias vss 2f
-Cw_nb nb vss 5f
-Cw_pb pb vss 2f
-Cw_en_b en_b vss 5f
 .ends bias_tree

@@ -1,7 +1,8 @@
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vbsup bsup 0 {vdd}
-Iref bsup ibias 100n
+Viref bsup bref 0
+Iref bref ibias 100n
 
 * COMMON MODE AND INPUTS
 .param vcm=0.5

@@ -5,20 +5,33 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
 COSIM_HEADERS := $(COSIM)_obj_dir
 
+# signoff takes every core unless given -j: `make JOBS=2` spares a shared machine
+JOBS :=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+
 # DATASHEET RUNS
-SIM := signoff sim -j 2 $(CONFIG)
+SIM := signoff sim $(JOBS_FLAG) $(CONFIG)
+ALL_CORNERS := tt,slow,fast,slow_lowr,fast_lowv
 CURVES := build/curves
-VCM_SWEEP := 0.20,0.22,0.24,0.26,0.28,0.30,0.32,0.34,0.36,0.38,0.40,0.42,0.44,0.46,0.48,0.50,0.52,0.54,0.56,0.58,0.60,0.62,0.64,0.66,0.68,0.70,0.72,0.74,0.76
+# inputs' common mode above the vcm pin, which stays at 0.50 V
+VICM_SWEEP := -0.20,-0.15,-0.10,-0.08,-0.06,-0.04,-0.03,-0.02,-0.01,0,0.005,0.01,0.015,0.02,0.03,0.04,0.05,0.06
 # vamp on each input, 50 to 500 mVpp differential
 AMPLITUDES := 0.0125,0.025,0.05,0.075,0.1,0.125
 # optional table of the model's THD against amplitude, drawn beside the transistors'
 THD_MODEL :=
 
-.PHONY: all test unit model-check seq flow gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves vcm-window rejection pd-split clean
+.PHONY: all test unit model-check seq flow gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves cm-window rejection pd-split clean
 .DELETE_ON_ERROR:
 
+# every bench runs even when one fails, and the last line sums up the rows at tt
 all: gds cosim
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@rm -f build/all.log; status=0; \
+	for bench in $(BENCHES); do \
+	  signoff sim $(JOBS_FLAG) $(CONFIG) $$bench --corner tt > build/bench.log 2>&1 || status=1; \
+	  cat build/bench.log; cat build/bench.log >> build/all.log; \
+	done; \
+	echo "make: $(words $(BENCHES)) benches at tt, $$(grep -c '^row .*, met' build/all.log) rows met, $$(grep -c '^row .*, missed' build/all.log) missed$$([ $$status = 0 ] || echo ', and a bench failed')"; \
+	exit $$status
 
 test: unit model-check gds rules cosim signoff
 
@@ -72,11 +85,11 @@ plots: gds
 signoff: cosim
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $(JOBS_FLAG) $$config || exit 1; done
 
 # 300 seeded mismatch runs of the offset bench, longer than CI; its result is kept in the design note
 offset-sweep:
-	signoff sim $(CONFIG) offset --corner tt --samples 300
+	signoff sim $(JOBS_FLAG) $(CONFIG) offset --corner tt --samples 300
 
 # The datasheet's curves at tt into doc/, which needs matplotlib (CI does not install it).
 # sim exits 1 on the noise bench while its row misses the budget; the exit is ignored
@@ -93,11 +106,12 @@ curves: gds
 	  --wake-pos $(CURVES)/wake/spec/wake/tt/wake_pos.txt --wake-neg $(CURVES)/wake/spec/wake/tt/wake_neg.txt \
 	  --noise $(CURVES)/noise/spec/noise/tt/noise_density.txt
 
-# THD at 200 mVpp over vcm at tt, slow and fast, and the window around 0.50 V that meets -36 dB
-vcm-window: gds
-	$(SIM) thd_sweep --corner tt,slow,fast --at vcm=$(VCM_SWEEP) --out $(CURVES)/vcm_window
-	python3 benches/vcm_window.py $(CURVES)/vcm_window/spec/thd_sweep > $(CURVES)/vcm_window.md
-	@cat $(CURVES)/vcm_window.md
+# THD at 200 mVpp and 10 kHz over the inputs' common mode with the vcm pin held, at the five
+# corners, and the windows for THD <= -36 dB and for THD within 3 dB of its value at the pin
+cm-window: gds
+	$(SIM) thd_sweep --corner $(ALL_CORNERS) --at vicm=$(VICM_SWEEP) --out $(CURVES)/cm_window
+	python3 benches/cm_window.py $(CURVES)/cm_window/spec/thd_sweep --corners $(ALL_CORNERS) > $(CURVES)/cm_window.md
+	@cat $(CURVES)/cm_window.md
 
 # PSRR and common-mode rejection, without mismatch and over 30 mismatch samples
 rejection: gds
@@ -113,7 +127,7 @@ pd-split: gds
 MODEL_PARAMS := build/signoff/lingm.sim.model/spec/model/tt
 
 model-params: gds
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(JOBS_FLAG) $(CONFIG) model --corner tt
 
 spectra: model-params
 	python3 model/spectra.py --params $(MODEL_PARAMS) --vdd 0.85 --out build/spectra

@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sweep_figures  # noqa: E402
 
 THD_LIMIT = -36.0   # dB at 200 mVpp
-GAIN_WINDOW = 0.5   # dB either way
-CENTRE = 0.5        # V, the bench's vcm
+MARGIN = 3.0        # dB above the THD with the inputs at the vcm pin
+CENTRE = 0.0        # V, inputs' common mode at the vcm pin
 
 
 def edge(values, figures, start, step, limit):
@@ -36,62 +36,52 @@ def window(values, figures, centre, limit):
     return low, low_open, high, high_open
 
 
-def both(first, second):
-    """The narrower of two windows on each side."""
-    if first is None or second is None:
-        return None
-    low = max((first[0], first[1]), (second[0], second[1]), key=lambda side: (side[0], not side[1]))
-    high = min((first[2], first[3]), (second[2], second[3]), key=lambda side: (side[0], side[1]))
-    return low[0], low[1], high[0], high[1]
-
-
-def corner_windows(points, centre=CENTRE, limit=THD_LIMIT, gain_window=GAIN_WINDOW):
+def corner_windows(points, centre=CENTRE, limit=THD_LIMIT, margin=MARGIN):
+    """THD at the centre, the window that meets the limit, and the window within margin of the centre's THD."""
     values = [value for value, _ in points]
     thd = [figures["thd_db"] for _, figures in points]
-    gain = [abs(figures["gain_db"]) for _, figures in points]
-    by_thd = window(values, thd, centre, limit)
-    by_gain = window(values, gain, centre, gain_window)
-    return by_thd, both(by_thd, by_gain)
+    nominal = thd[min(range(len(values)), key=lambda k: abs(values[k] - centre))]
+    return nominal, window(values, thd, centre, limit), window(values, thd, centre, nominal + margin)
 
 
 def describe(side, is_open, sign):
-    return f"{sign} {side:.3f}" if is_open else f"{side:.3f}"
+    return f"{sign} {side * 1e3:+.0f}" if is_open else f"{side * 1e3:+.0f}"
 
 
 def table(sweep, corners):
     lines = [
-        "| corner | low (V) | high (V) | low, with gain (V) | high, with gain (V) | THD at 0.50 V (dB) | points |",
+        f"| corner | THD at vcm (dB) | low, THD <= {THD_LIMIT:.0f} dB (mV) | high, THD <= {THD_LIMIT:.0f} dB (mV) "
+        f"| low, within {MARGIN:.0f} dB (mV) | high, within {MARGIN:.0f} dB (mV) | points |",
         "|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         points = sweep[corner]
-        by_thd, by_both = corner_windows(points)
-        at_centre = next(figures["thd_db"] for value, figures in points if abs(value - CENTRE) < 1e-9)
-        cells = [corner]
-        for found in (by_thd, by_both):
+        nominal, by_limit, by_margin = corner_windows(points)
+        cells = [corner, f"{nominal:.1f}"]
+        for found in (by_limit, by_margin):
             if found is None:
                 cells += ["none", "none"]
             else:
                 cells += [describe(found[0], found[1], "<="), describe(found[2], found[3], ">=")]
-        cells += [f"{at_centre:.1f}", f"{len(points)} from {points[0][0]:.2f} to {points[-1][0]:.2f}"]
+        cells.append(f"{len(points)} from {points[0][0] * 1e3:+.0f} to {points[-1][0] * 1e3:+.0f}")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", help="run folders of the thd deck swept over vcm")
-    parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("folder", help="run folders of the thd deck swept over vicm")
+    parser.add_argument("--corners", default="tt,slow,fast,slow_lowr,fast_lowv")
     args = parser.parse_args()
     corners = args.corners.split(",")
     try:
-        sweep = sweep_figures.read_sweep(args.folder, "vcm", ["thd_db", "gain_db"])
+        sweep = sweep_figures.read_sweep(args.folder, "vicm", ["thd_db"])
         missing = [corner for corner in corners if corner not in sweep]
         if missing:
             raise ValueError(f"no runs at {', '.join(missing)}")
         text = table(sweep, corners)
     except ValueError as error:
-        sys.exit(f"vcm_window: {error}")
+        sys.exit(f"cm_window: {error}")
     print(text)
 
 

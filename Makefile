@@ -52,8 +52,11 @@ flow:
 	rm -rf build/flow && mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
 
+# the leaves first, since the macro's top places their GDS
+DRAWN := gm_core bias_tree batt_bias
+
 gds:
-	$(KLAYOUT) -r layout/gm_core.py
+	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done
 
 # the sequencer for the wake bench's d_cosim, built by ngspice's vlnggen script
 cosim: $(COSIM).so

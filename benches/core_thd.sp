@@ -1,13 +1,11 @@
-gm_core thd: THD of outp at 200 mVpp, 10 kHz, the drawn core biased by the schematic bias blocks
+gm_core thd: THD of outp at 200 mVpp, 10 kHz, the drawn core biased by the drawn bias blocks
 .param ton=1u cload=0.2p enable_low=0
 .param vamp=0.05
 Vsp sp 0 dc 0.5 sin(0.5 {vamp} 10k {ton})
 Vsn sn 0 dc 0.5 sin(0.5 {-vamp} 10k {ton})
 .include $ROOT/benches/lingm_sources.inc
 
-* EXTRACTED CORE, BIAS BLOCKS FROM THEIR SCHEMATICS
-.include $ROOT/cells/bias_tree.sp
-.include $ROOT/cells/batt_bias.sp
+* EXTRACTED CORE AND BIAS BLOCKS
 .include $ROOT/cells/lingm.sp
 Xdut vdd 0 inp inn vcm ibias en outp outn lingm
 .save v(outp) v(inp) v(inn)

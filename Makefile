@@ -46,7 +46,7 @@ gds:
 cosim: $(COSIM).so
 
 # vlnggen takes only .v names and exits 0 when Verilator fails, so the library and the
-# port lists that it generated are checked here: one 14-bit input and one 2-bit output vector
+# port lists that it generated are checked here: one 12-bit input and one 2-bit output vector
 $(COSIM).so: rtl/lingm_seq.sv benches/lingm_seq_cosim.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
@@ -55,7 +55,7 @@ $(COSIM).so: rtl/lingm_seq.sv benches/lingm_seq_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module lingm_seq_cosim lingm_seq_cosim.v lingm_seq.v \
 		> vlnggen.log 2>&1 < /dev/null || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@" >&2; exit 1; }
-	test "$$(grep VL_DATA $(COSIM_HEADERS)/inputs.h)" = "VL_DATA(16,pins_in,13,0)"
+	test "$$(grep VL_DATA $(COSIM_HEADERS)/inputs.h)" = "VL_DATA(16,pins_in,11,0)"
 	test "$$(grep VL_DATA $(COSIM_HEADERS)/outputs.h)" = "VL_DATA(8,pins_out,1,0)"
 	test -z "$$(grep VL_DATA $(COSIM_HEADERS)/inouts.h)"
 

@@ -21,17 +21,18 @@ Vhigh logic_high 0 {vdig}
 Vlow logic_low 0 0
 
 * CLOCK
-* 50 MHz from a digital oscillator, rising at every multiple of 20 ns. A 10 MHz pulse
-* source through a bridge put four breakpoints in each period and made a run six times as long.
+* The always-on domain's fastest clock, 8 MHz from a digital oscillator, rising at every
+* multiple of 125 ns. A pulse source through a bridge puts four breakpoints in each period,
+* which at 10 MHz made a run six times as long.
 Aclk vdig dclk clock
-.model clock d_osc cntl_array=[0 2] freq_array=[50meg 50meg] init_phase=180 rise_delay=50p fall_delay=50p
+.model clock d_osc cntl_array=[0 2] freq_array=[8meg 8meg] init_phase=180 rise_delay=50p fall_delay=50p
 
 * SEQUENCER
-* The input vector runs MSB first: clk, rst_n, start, sampled, then wake_cycles = 1000
-* (20 us at 50 MHz). The 10-bit count cannot reach the 25 us settle limit at this clock.
+* The input vector runs MSB first: clk, rst_n, start, sampled, then wake_cycles = 200
+* (11001000), which is 25 us at 8 MHz.
 Ain [rst_n start sampled logic_high logic_low] [drst_n dstart dsampled dhigh dlow] logic_in
 .model logic_in adc_bridge in_low={0.3*vdig} in_high={0.7*vdig} rise_delay=20p fall_delay=20p
-Aseq [dclk drst_n dstart dsampled dhigh dhigh dhigh dhigh dhigh dlow dhigh dlow dlow dlow] [den dready] sequencer
+Aseq [dclk drst_n dstart dsampled dhigh dhigh dlow dlow dhigh dlow dlow dlow] [den dready] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/lingm_seq_cosim.so" delay=0.5n
 Aout [den dready] [en_seq ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} t_rise=0.2n t_fall=0.2n

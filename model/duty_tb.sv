@@ -3,7 +3,7 @@
 module duty_tb;
 
     localparam real VCM = 0.5;
-    localparam real CLOCK_NS = 20.0;           // 50 MHz on vdig
+    localparam real CLOCK_NS = 125.0;          // 8 MHz always-on clock on vdig
     localparam real SAMPLE_NS = 1.0e6;         // 1 kHz sample rate
     localparam int SAMPLES = 1000;
     localparam real BAND = 1.0e-3;             // 1 % of the 100 mV step
@@ -12,7 +12,7 @@ module duty_tb;
     real inp = VCM, inn = VCM, outp, outn;
     real vd, error, charge = 0.0, on_time = 0.0, enabled_at;
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, sampled = 1'b0;
-    logic [9:0] wake_cycles;
+    logic [7:0] wake_cycles;
     logic en, ready;
     integer missed = 0, wake_us;
 
@@ -32,7 +32,11 @@ module duty_tb;
             $display("error: give +vdd= +wake_us=");
             $finish;
         end
-        wake_cycles = 10'(int'(wake_us * 1000.0 / CLOCK_NS));
+        if (wake_us * 1000.0 / CLOCK_NS > 255.0) begin
+            $display("error: +wake_us= is beyond the sequencer's count at this clock");
+            $finish;
+        end
+        wake_cycles = 8'(int'(wake_us * 1000.0 / CLOCK_NS));
         #(5.0 * CLOCK_NS) rst_n = 1'b1;
 
         for (int k = 0; k < SAMPLES; k++) begin

@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 module lingm_seq_reset_tb;
 
-    localparam int  COUNT_BITS = 10;
-    localparam real PERIOD = 20.0;
+    localparam int  COUNT_BITS = 8;
+    localparam real PERIOD = 125.0;             // 8 MHz, ns
 
     // Every input starts unknown, the clock too.
     logic                  clk;

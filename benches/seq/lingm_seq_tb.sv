@@ -2,19 +2,25 @@
 `timescale 1ns/1ps
 module lingm_seq_tb;
 
-    localparam int  COUNT_BITS = 10;
-    localparam real PERIOD = 20.0;             // 50 MHz, ns
+    localparam int  COUNT_BITS = 8;
     localparam int  LARGEST = (1 << COUNT_BITS) - 1;
+
+    // ALWAYS-ON CLOCK
+    localparam real FAST_PERIOD = 125.0;                // 8 MHz, ns
+    localparam real SLOW_PERIOD = 1.0e9 / 32768.0;      // 32.768 kHz, ns
+    localparam real SETTLE_LIMIT = 25.0e3;              // the specification's settle limit, ns
 
     // MODEL OPERATING POINT
     localparam real VDD = 0.85;
     localparam real VCM = 0.5;
     localparam real IBIAS = 100.0e-9;
     localparam real VD = 0.1;
-    localparam int  MODEL_WAKE = 500;          // 10 us at 50 MHz
-    localparam real SETTLED = 1.0e-3;          // outp - vcm at ready against its final value
-    localparam int  FINAL_WAIT = 1500;         // cycles with en held after ready, for the final value
-    localparam int  SLEEP_WAIT = 100;          // cycles after en falls, for the return to vcm
+    localparam int  FAST_WAKE = 200;                    // 25 us at 8 MHz
+    localparam int  FAST_FINAL_WAIT = 240;              // 30 us with en held after ready
+    localparam int  SLOW_WAKE = 1;                      // 30.5 us at 32.768 kHz
+    localparam int  SLOW_FINAL_WAIT = 1;
+    localparam real SETTLED = 1.0e-3;                   // outp - vcm at ready against its final value
+    localparam int  SLEEP_WAIT = 4;                     // cycles after en falls, for the return to vcm
 
     // A part within the specification's gain and offset limits ends inside this window;
     // a dead or inverted output does not.
@@ -30,12 +36,16 @@ module lingm_seq_tb;
     logic [COUNT_BITS-1:0] wake_cycles = '0;
     logic                  en, ready;
 
+    real period = FAST_PERIOD;
+    real en_rose = 0.0, ready_rose = 0.0;
+
     real vdd = VDD, vss = 0.0, vcm = VCM, ibias = IBIAS;
     real inp = VCM, inn = VCM, outp, outn;
 
     int failures = 0;
 
-    lingm_seq #(.COUNT_BITS(COUNT_BITS)) dut (
+    // No parameter is passed, so the same bench runs on the flow's gate-level netlist.
+    lingm_seq dut (
         .clk, .rst_n, .start, .sampled, .wake_cycles, .en, .ready
     );
 
@@ -43,22 +53,29 @@ module lingm_seq_tb;
         .vdd, .vss, .inp, .inn, .vcm, .ibias, .en, .outp, .outn
     );
 
-    always #(PERIOD / 2.0) clk = ~clk;
+    // Each half period is read as it starts, so a new period takes effect at the next edge.
+    initial forever begin
+        #(period / 2.0) clk = 1'b1;
+        #(period / 2.0) clk = 1'b0;
+    end
+
+    always @(posedge en) en_rose = $realtime;
+    always @(posedge ready) ready_rose = $realtime;
 
     // CHECKS
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %0t ps %s", $time, message);
+    endtask
+
     task automatic expect_outputs(input logic en_expected, input logic ready_expected, input string step);
-        if (en !== en_expected || ready !== ready_expected) begin
-            failures++;
-            $display("FAIL %0t ps %s: en %b ready %b, expected %b %b",
-                     $time, step, en, ready, en_expected, ready_expected);
-        end
+        if (en !== en_expected || ready !== ready_expected)
+            fail($sformatf("%s: en %b ready %b, expected %b %b", step, en, ready, en_expected, ready_expected));
     endtask
 
     task automatic expect_within(input real value, input real low, input real high, input string step);
-        if (!(value >= low && value <= high)) begin
-            failures++;
-            $display("FAIL %0t ps %s: %g V not in [%g, %g]", $time, step, value, low, high);
-        end
+        if (!(value >= low && value <= high))
+            fail($sformatf("%s: %g not in [%g, %g]", step, value, low, high));
     endtask
 
     // Every task starts and ends at a falling clock edge, where the inputs change.
@@ -68,6 +85,14 @@ module lingm_seq_tb;
             @(negedge clk);
             expect_outputs(en_expected, ready_expected, step);
         end
+    endtask
+
+    // Changed just after a rising edge, so that the next low phase is the first of the new clock.
+    task automatic clock_period(input real new_period);
+        @(posedge clk);
+        #1;
+        period = new_period;
+        @(negedge clk);
     endtask
 
     // START TO READY
@@ -91,42 +116,85 @@ module lingm_seq_tb;
         expect_outputs(1'b0, 1'b0, "en and ready fall on the edge that samples sampled");
     endtask
 
+    // ABANDONED WAKE
+    // sampled on edge k after en drops en there; ready must not follow, and the next start wakes in full.
+    task automatic abandon(input int count, input int edge_number);
+        string step = $sformatf("count %0d abandoned on edge %0d", count, edge_number);
+        wake_cycles = count[COUNT_BITS-1:0];
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        expect_outputs(1'b1, 1'b0, {"en on start, ", step});
+        cycles(edge_number - 1, 1'b1, 1'b0, {"waking, ", step});
+        sampled = 1'b1;
+        @(negedge clk);
+        sampled = 1'b0;
+        expect_outputs(1'b0, 1'b0, {"en falls on sampled, ", step});
+        cycles(count + 3, 1'b0, 1'b0, {"no ready after, ", step});
+        wake(count);
+        sample();
+    endtask
+
     // MODEL AT READY
-    task automatic wake_model(input real vd);
+    task automatic wake_model(input real vd, input int count, input int final_wait, input string clock);
         real outp_ready, outn_ready, outp_final, outn_final;
         string polarity = (vd > 0.0) ? "+" : "-";
+        string step = {"vd ", polarity, " at ", clock};
 
         inp = VCM + vd / 2.0;
         inn = VCM - vd / 2.0;
-        cycles(10, 1'b0, 1'b0, "idle before the model wakes");
-        expect_within(outp - VCM, -SETTLED, SETTLED, {"disabled outp at vcm, vd ", polarity});
+        cycles(2, 1'b0, 1'b0, "idle before the model wakes");
+        expect_within(outp - VCM, -SETTLED, SETTLED, {"disabled outp at vcm, ", step});
 
-        wake(MODEL_WAKE);
+        wake(count);
         outp_ready = outp - VCM;
         outn_ready = outn - VCM;
-        cycles(FINAL_WAIT, 1'b1, 1'b1, "ready held until sampled");
+        expect_within(ready_rose - en_rose, SETTLE_LIMIT, 1.0e9, {"en to ready in ns, ", step});
+        cycles(final_wait, 1'b1, 1'b1, "ready held until sampled");
         outp_final = outp - VCM;
         outn_final = outn - VCM;
 
         if (vd > 0.0) begin
-            expect_within(outp_final, STEP_LOW, STEP_HIGH, "final outp - vcm, vd +");
-            expect_within(outn_final, -STEP_HIGH, -STEP_LOW, "final outn - vcm, vd +");
+            expect_within(outp_final, STEP_LOW, STEP_HIGH, {"final outp - vcm, ", step});
+            expect_within(outn_final, -STEP_HIGH, -STEP_LOW, {"final outn - vcm, ", step});
         end else begin
-            expect_within(outp_final, -STEP_HIGH, -STEP_LOW, "final outp - vcm, vd -");
-            expect_within(outn_final, STEP_LOW, STEP_HIGH, "final outn - vcm, vd -");
+            expect_within(outp_final, -STEP_HIGH, -STEP_LOW, {"final outp - vcm, ", step});
+            expect_within(outn_final, STEP_LOW, STEP_HIGH, {"final outn - vcm, ", step});
         end
-        expect_within(outp_ready, outp_final - SETTLED, outp_final + SETTLED, {"outp settled at ready, vd ", polarity});
-        expect_within(outn_ready, outn_final - SETTLED, outn_final + SETTLED, {"outn settled at ready, vd ", polarity});
+        expect_within(outp_ready, outp_final - SETTLED, outp_final + SETTLED, {"outp settled at ready, ", step});
+        expect_within(outn_ready, outn_final - SETTLED, outn_final + SETTLED, {"outn settled at ready, ", step});
 
         sample();
         cycles(SLEEP_WAIT, 1'b0, 1'b0, "idle while the model sleeps");
-        expect_within(outp - VCM, -SETTLED, SETTLED, {"outp back at vcm after sampled, vd ", polarity});
-        expect_within(outn - VCM, -SETTLED, SETTLED, {"outn back at vcm after sampled, vd ", polarity});
+        expect_within(outp - VCM, -SETTLED, SETTLED, {"outp back at vcm after sampled, ", step});
+        expect_within(outn - VCM, -SETTLED, SETTLED, {"outn back at vcm after sampled, ", step});
         inp = VCM;
         inn = VCM;
     endtask
 
+    // The model abandoned halfway through its wake rests at vcm, and the next start settles as usual.
+    task automatic abandon_model(input real vd);
+        inp = VCM + vd / 2.0;
+        inn = VCM - vd / 2.0;
+        wake_cycles = COUNT_BITS'(FAST_WAKE);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        cycles(FAST_WAKE / 2 - 1, 1'b1, 1'b0, "model waking before it is abandoned");
+        expect_within(outp - VCM, STEP_LOW, STEP_HIGH, "outp risen before the wake is abandoned");
+        sampled = 1'b1;
+        @(negedge clk);
+        sampled = 1'b0;
+        expect_outputs(1'b0, 1'b0, "en falls on sampled halfway through the model's wake");
+        cycles(FAST_WAKE, 1'b0, 1'b0, "no ready after the model's abandoned wake");
+        expect_within(outp - VCM, -SETTLED, SETTLED, "outp back at vcm after the abandoned wake");
+        wake_model(vd, FAST_WAKE, FAST_FINAL_WAIT, "8 MHz after an abandoned wake");
+    endtask
+
     initial begin
+        if ($bits(dut.wake_cycles) != COUNT_BITS)
+            fail($sformatf("wake_cycles has %0d bits, the bench drives %0d", $bits(dut.wake_cycles), COUNT_BITS));
+
         // RESET
         start = 1'b1;
         sampled = 1'b1;
@@ -139,21 +207,28 @@ module lingm_seq_tb;
         for (int k = 0; k < 8; k++) begin
             @(negedge clk);
             sampled = k[0];
-            wake_cycles = COUNT_BITS'(k * 131);
+            wake_cycles = COUNT_BITS'(k * 37);
             expect_outputs(1'b0, 1'b0, "no start");
         end
         sampled = 1'b0;
 
-        // WAKE COUNTS
+        // WAKE COUNTS AT 8 MHZ
         wake(0);   sample();
         wake(1);   sample();
         wake(2);   sample();
         wake(3);   sample();
         wake(100); sample();
         wake(LARGEST);
+        expect_within(ready_rose - en_rose, SETTLE_LIMIT, 1.0e9, "largest count at 8 MHz in ns");
         cycles(5, 1'b1, 1'b1, "ready held without sampled");
         sample();
         cycles(3, 1'b0, 1'b0, "idle after sampled");
+
+        // ABANDONED WAKES AT 8 MHZ
+        abandon(10, 4);
+        abandon(10, 10);
+        abandon(0, 1);
+        abandon(LARGEST, LARGEST - 1);
 
         // START WHILE BUSY
         // A second start while waking and while ready must change nothing; start still high on
@@ -184,7 +259,7 @@ module lingm_seq_tb;
         start = 1'b0;
         cycles(5, 1'b1, 1'b0, "waking before reset");
         @(posedge clk);
-        #(PERIOD / 4.0);
+        #(period / 4.0);
         rst_n = 1'b0;
         #1;
         expect_outputs(1'b0, 1'b0, "reset in the middle of a wake clears both at once");
@@ -195,7 +270,7 @@ module lingm_seq_tb;
         cycles(30, 1'b0, 1'b0, "idle after reset");
         wake(4);
         @(posedge clk);
-        #(PERIOD / 4.0);
+        #(period / 4.0);
         rst_n = 1'b0;
         #1;
         expect_outputs(1'b0, 1'b0, "reset while ready clears both at once");
@@ -205,9 +280,20 @@ module lingm_seq_tb;
         wake(2);
         sample();
 
-        // MODEL
-        wake_model(VD);
-        wake_model(-VD);
+        // MODEL AT 8 MHZ
+        wake_model(VD, FAST_WAKE, FAST_FINAL_WAIT, "8 MHz");
+        wake_model(-VD, FAST_WAKE, FAST_FINAL_WAIT, "8 MHz");
+        abandon_model(VD);
+
+        // 32.768 KHZ
+        clock_period(SLOW_PERIOD);
+        wake(0); sample();
+        wake(1); sample();
+        wake(3); sample();
+        abandon(3, 1);
+        abandon(2, 2);
+        wake_model(VD, SLOW_WAKE, SLOW_FINAL_WAIT, "32.768 kHz");
+        wake_model(-VD, SLOW_WAKE, SLOW_FINAL_WAIT, "32.768 kHz");
 
         $display("failures = %0d", failures);
         $finish;

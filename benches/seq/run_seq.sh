@@ -29,7 +29,7 @@ step "Icarus run of the reset test" "$out/reset.log" vvp -n "$out/reset.vvp"
 # VERILATOR
 # The RTL carries no timescale of its own, which Verilator refuses beside modules that do.
 step "Verilator build of the bench" "$out/verilator_build.log" \
-    verilator --binary --timing --timescale 1ns/1ps -j 2 --top-module lingm_seq_tb \
+    verilator --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2 --top-module lingm_seq_tb \
     -Mdir "$out/verilator" -o lingm_seq_tb "${bench[@]}"
 step "Verilator run of the bench" "$out/verilator.log" "$out/verilator/lingm_seq_tb"
 

@@ -34,7 +34,8 @@ seq:
 	rm -rf build/seq && mkdir -p build/seq
 	SIGNOFF_DIR=$(CURDIR)/build/seq bash benches/seq/run_seq.sh
 
-# the sequencer through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners
+# the sequencer through the stock OpenROAD flow at 8 MHz, timed at the slow and fast corners,
+# with its bench on the routed netlist and the check of what drives en and ready
 flow:
 	rm -rf build/flow && mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh

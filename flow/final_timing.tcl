@@ -17,3 +17,9 @@ set_timing_derate -early 0.95
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 check_antennas
+
+# POWER
+# At the SDC's clock, with every data input toggling once in ten cycles. That is far busier
+# than a sequencer that waits between samples, so the figure is an upper estimate.
+set_power_activity -input -activity 0.1 -duty 0.5
+report_power -digits 6

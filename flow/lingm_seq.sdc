@@ -1,5 +1,5 @@
 # The flow reads the period from "set clk_period" for synthesis, so the name is kept.
-set clk_period 20.0
+set clk_period 125.0
 set port_delay [expr {0.2 * $clk_period}]
 
 create_clock -name clk -period $clk_period [get_ports clk]

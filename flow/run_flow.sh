@@ -3,6 +3,7 @@ set -euo pipefail
 
 : "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$SIGNOFF_DIR/orfs"
 mkdir -p "$work"
@@ -34,6 +35,7 @@ results="$(flow_variable RESULTS_DIR)"
 reports="$(flow_variable REPORTS_DIR)"
 logs="$(flow_variable LOG_DIR)"
 rcx_rules="$(flow_variable RCX_RULES)"
+slow_libraries="$(flow_variable SLOW_LIB_FILES)"
 
 # SIGN-OFF TIMING
 # Each corner is timed in its own session with only its own library loaded.
@@ -48,8 +50,30 @@ for corner in slow fast; do
     fi
 done
 
+# GATE-LEVEL BENCH
+# The sequencer's own bench on the routed netlist. Icarus stops on the cells' ifnone edge
+# paths, so their specify blocks are left out and the run has no delays.
+netlist="$results/6_final.v"
+cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+gate=("$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$netlist" "$root/model/lingm_model.sv"
+      "$root/benches/seq/lingm_seq_tb.sv")
+if ! iverilog -g2012 -gno-specify -o "$SIGNOFF_DIR/gate.vvp" "${gate[@]}" > "$SIGNOFF_DIR/gate_build.log" 2>&1 \
+    || ! vvp -n "$SIGNOFF_DIR/gate.vvp" > "$SIGNOFF_DIR/gate_run.log" 2>&1; then
+    tail -n 20 "$SIGNOFF_DIR"/gate_*.log >&2
+    echo "the gate-level bench failed" >&2
+    exit 1
+fi
+
 python3 "$root/flow/flow_figures.py" \
     --drc-report "$reports/5_route_drc.rpt" \
     --route-log "$logs/5_2_route.log" \
     --slow "$SIGNOFF_DIR/timing_slow.log" \
-    --fast "$SIGNOFF_DIR/timing_fast.log"
+    --fast "$SIGNOFF_DIR/timing_fast.log" \
+    --gate-log "$SIGNOFF_DIR/gate_run.log"
+
+# OUTPUT DRIVERS
+liberty=()
+for library in $slow_libraries; do
+    liberty+=(--liberty "$library")
+done
+python3 "$root/flow/output_drivers.py" --netlist "$netlist" --port en --port ready "${liberty[@]}"

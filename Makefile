@@ -47,7 +47,8 @@ seq:
 	rm -rf build/seq && mkdir -p build/seq
 	SIGNOFF_DIR=$(CURDIR)/build/seq bash benches/seq/run_seq.sh
 
-# the sequencer through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners
+# the sequencer through the stock OpenROAD flow at 8 MHz, timed at the slow and fast corners,
+# with its bench on the routed netlist and the check of what drives en and ready
 flow:
 	rm -rf build/flow && mkdir -p build/flow
 	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
@@ -62,7 +63,7 @@ gds:
 cosim: $(COSIM).so
 
 # vlnggen takes only .v names and exits 0 when Verilator fails, so the library and the
-# port lists that it generated are checked here: one 14-bit input and one 2-bit output vector
+# port lists that it generated are checked here: one 12-bit input and one 2-bit output vector
 $(COSIM).so: rtl/lingm_seq.sv benches/lingm_seq_cosim.sv
 	rm -rf build/cosim
 	mkdir -p build/cosim
@@ -71,7 +72,7 @@ $(COSIM).so: rtl/lingm_seq.sv benches/lingm_seq_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module lingm_seq_cosim lingm_seq_cosim.v lingm_seq.v \
 		> vlnggen.log 2>&1 < /dev/null || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "vlnggen built no $@" >&2; exit 1; }
-	test "$$(grep VL_DATA $(COSIM_HEADERS)/inputs.h)" = "VL_DATA(16,pins_in,13,0)"
+	test "$$(grep VL_DATA $(COSIM_HEADERS)/inputs.h)" = "VL_DATA(16,pins_in,11,0)"
 	test "$$(grep VL_DATA $(COSIM_HEADERS)/outputs.h)" = "VL_DATA(8,pins_out,1,0)"
 	test -z "$$(grep VL_DATA $(COSIM_HEADERS)/inouts.h)"
 

@@ -6,27 +6,30 @@ module lingm_model #(
     parameter real V_B      = 0.100,    // vref - vcm, the battery voltage
     parameter real V_SGQ    = 0.333,    // V_SG of MPB at I_Q = V_B/R
     parameter real V_GNQ    = 0.164,    // gn at I_Q
-    parameter real T_TAIL   = 0.2e-6,   // from en to the rise of the tail current
-    parameter real TAU_TAIL = 0.2e-6,
-    parameter real T_REF    = 1.1e-6,   // from en to the rise of vref
-    parameter real TAU_REF  = 0.2e-6,
+    parameter real T_TAIL   = 0.17e-6,  // from en to the rise of the tail current
+    parameter real TAU_TAIL = 0.18e-6,
+    parameter real T_REF    = 1.07e-6,  // from en to the rise of vref
+    parameter real TAU_REF  = 0.22e-6,
 
     // UNIT
-    parameter real SLEW_GP  = 0.32e6,   // I_tail/C_gp in V/s, at ibias = 100 nA
-    parameter real N_UT     = 0.077,    // n U_T of the input pair, with its mirror
+    parameter real SLEW_GP  = 0.30e6,   // I_tail/C_gp in V/s with MPB off, at ibias = 100 nA
+    parameter real N_UT     = 0.070,    // n U_T of the input pair, with its mirror
     parameter real NP_UT    = 0.038,    // n U_T of the battery PMOS
     parameter real NN_UT    = 0.036,    // n U_T of the battery NMOS
     parameter real C_GN     = 0.8e-12,  // gn node, MNB, MNC and the NMOS copies' gates
-    parameter real V_LOW    = -0.35,    // v(in) - vcm below which MNB sinks no more
-    parameter real VSD_SAT  = 0.10,     // MPB's saturation voltage, 4 U_T in weak inversion
+    parameter real F_P1     = 4.5e3,    // loop's dominant pole at I_Q
+    parameter real F_U      = 0.50e6,   // loop's unity-gain frequency at I_Q
+    parameter real F_P2     = 1.5e6,    // loop's second pole, mostly node a
+    parameter real V_LOW    = -0.36,    // v(in) - vcm below which MNB sinks no more
+    parameter real VSD_SAT  = 0.005,    // least V_SD of MPB, so node a stays below vdd - VSD_SAT
     parameter real VOS      = 0.0,      // input-referred offset
-    parameter real I_ON     = 6.0e-6,   // vdd current enabled, bench reference excluded
-    parameter real I_OFF    = 10.0e-9,  // vdd current disabled
+    parameter real I_ON     = 5.9e-6,   // vdd current enabled, bench reference excluded
+    parameter real I_OFF    = 1.0e-9,   // vdd current disabled
 
     // OUTPUT
-    parameter real C_LOAD   = 0.25e-12, // 0.2 pF bench load with the copies' drains and wiring
-    parameter real VOUT_SAT = 0.10,     // the PMOS copies' saturation voltage below vdd
-    parameter real VOUT_LOW = 0.20,     // the cascoded NMOS copies' saturation voltage above vss
+    parameter real C_OUT    = 0.225e-12, // bench load with its R_L and the extracted wiring
+    parameter real VOUT_SAT = 0.073,    // headroom below vdd where a PMOS copy keeps 90 % of its current
+    parameter real VOUT_LOW = 0.12,     // headroom above vss where a cascoded NMOS copy keeps 90 %
 
     parameter real STEP     = 1.0e-9
 ) (
@@ -41,23 +44,60 @@ module lingm_model #(
     output real  outn
 );
 
+    localparam real PI = 3.14159265358979;
     localparam real I_Q = V_B / R;
     localparam real I_REF = 100.0e-9;
     localparam real I_SINK = (V_B - V_LOW) / R;
 
+    // LOOP AT I_Q
+    // T(s) = T_0 / ((1 + s/W_P1) (1 + s/W_P2)) with |T| = 1 at F_U. The wake's slew sees
+    // gp with MPB off; with MPB on, its inversion charge and the output copy's Miller
+    // capacitance load gp in proportion to the battery current, and C_RATIO is how much
+    // more they load it at I_Q for the loop to cross unity at F_U.
+    localparam real W_P1 = 2.0 * PI * F_P1;
+    localparam real W_U = 2.0 * PI * F_U;
+    localparam real W_P2 = 2.0 * PI * F_P2;
+    localparam real T_0 = $sqrt((1.0 + (W_U / W_P1) ** 2) * (1.0 + (W_U / W_P2) ** 2));
+    localparam real C_RATIO = SLEW_GP / (2.0 * N_UT) * V_B / NP_UT / (T_0 * W_P1);
+    localparam real LEAK = W_P1 * C_RATIO;   // the pair's output conductance over C_gp with MPB off, 1/s
+
     real time_on = 0.0;
     real tail, vref;
     real gp [2], gn [2];
+    real seen [2];        // node a as the pair sees it, behind the second pole
     real i_p [2];         // battery PMOS, MPB and its copies
     real i_n [2];         // MNC and its copies
     real i_in [2];        // taken by the input source where MNB runs out of headroom
     real v_in [2];
     real idd;             // vdd current
-    real a, since, target;
+    real a, since, drive, load;
     bit  warned = 1'b0;
+
+    // A gate that loaded gp less with MPB on than off would turn the capacitance negative at
+    // large currents; the loop's figures and the wake's slew then disagree.
+    initial if (C_RATIO < 1.0) $fatal(1, "lingm_model: the loop at I_Q is faster than the wake's slew allows (C_RATIO %f)", C_RATIO);
 
     function automatic real rise(input real elapsed, input real delay, input real tau);
         return (elapsed > delay) ? 1.0 - $exp(-(elapsed - delay) / tau) : 0.0;
+    endfunction
+
+    // share of a copy's current left at a headroom, 90 % at the saturation voltage
+    function automatic real kept(input real headroom, input real saturation);
+        return (headroom > 0.0) ? 1.0 - 10.0 ** (-headroom / saturation) : 0.0;
+    endfunction
+
+    function automatic real kept_slope(input real headroom, input real saturation);
+        return (headroom > 0.0) ? $ln(10.0) / saturation * 10.0 ** (-headroom / saturation) : 0.0;
+    endfunction
+
+    // One backward Euler step of an output node: its PMOS copy sources, its NMOS copy sinks
+    // and R_L returns it to vcm. The copies' knees near the rails are stiff, so the step is
+    // taken on the node's linearised conductance.
+    function automatic real output_step(input real v, input real source, input real sink);
+        real current, conductance;
+        current = source * kept(vdd - v, VOUT_SAT) - sink * kept(v - vss, VOUT_LOW) - (v - vcm) / R;
+        conductance = source * kept_slope(vdd - v, VOUT_SAT) + sink * kept_slope(v - vss, VOUT_LOW) + 1.0 / R;
+        return v + STEP * current / (C_OUT + STEP * conductance);
     endfunction
 
     // The power-down switches have held gp at vdd and gn at vss until the enable edge.
@@ -67,13 +107,14 @@ module lingm_model #(
             gp[k] = vdd;
             gn[k] = vss;
         end
+        seen[0] = inp;
+        seen[1] = inn;
     end
 
     // TIME STEP
     // Disabled, the model rests until en or vcm moves, so long duty cycles cost nothing while asleep.
     always begin
         if (en !== 1'b1) begin
-            // power-down switches hold gp at vdd and gn at vss, and the outputs carry no current
             tail = 0.0;
             vref = vcm;
             idd = I_OFF;
@@ -102,25 +143,36 @@ module lingm_model #(
         idd = I_OFF + (I_ON - I_OFF) * rise(since, T_TAIL, TAU_TAIL);
 
         for (int k = 0; k < 2; k++) begin
-            // battery: MPB in weak inversion feeds R, and its saturation caps node a
-            // Both exponentials are taken from their off level, so a switched-off device carries nothing.
+            // BATTERY
+            // MPB in weak inversion feeds R, and can lift node a no higher than vdd - VSD_SAT.
+            // It only sources, so the loop settles at I_R = max(0, V_B - (v(in) - vcm))/R: an
+            // input above vref drives gp to vdd and the unit carries nothing. Both exponentials
+            // are taken from their off level, so a switched-off device carries nothing.
             i_p[k] = I_Q * ($exp((vdd - gp[k] - V_SGQ) / NP_UT) - $exp(-V_SGQ / NP_UT));
             a = v_in[k] + i_p[k] * R;
             if (a > vdd - VSD_SAT) begin
                 a = vdd - VSD_SAT;
                 i_p[k] = (a > v_in[k]) ? (a - v_in[k]) / R : 0.0;
             end
+            seen[k] = seen[k] + (a - seen[k]) * (1.0 - $exp(-STEP * W_P2));
 
-            // amplifier: the pair steers the tail into C_gp
-            gp[k] = gp[k] - STEP * SLEW_GP * tail * $tanh((vref - a) / (2.0 * N_UT));
+            // AMPLIFIER
+            // The pair steers the tail into C_gp, less its output conductance's pull towards
+            // the quiescent gate; the battery current adds to C_gp.
+            drive = SLEW_GP * $tanh((vref - seen[k]) / (2.0 * N_UT)) + LEAK * (gp[k] - (vdd - V_SGQ));
+            load = 1.0 + (C_RATIO - 1.0) * i_p[k] / I_Q;
+            gp[k] = gp[k] - STEP * tail * drive / load;
             if (gp[k] > vdd) gp[k] = vdd;
+            if (gp[k] < vss) gp[k] = vss;
 
-            // gate driver: MPC's copy charges gn against the diode MNC
+            // GATE DRIVER
+            // MPC's copy charges gn against the diode MNC.
             i_n[k] = I_Q * ($exp((gn[k] - V_GNQ) / NN_UT) - $exp((vss - V_GNQ) / NN_UT));
             gn[k] = gn[k] + STEP * (i_p[k] - i_n[k]) / C_GN;
             if (gn[k] < vss) gn[k] = vss;
 
-            // MNB copies MNC only while MKB stays saturated
+            // LOW-SIDE LIMIT
+            // MNB copies MNC only while MKB stays saturated; past it the input source takes the rest.
             i_in[k] = (i_p[k] > I_SINK) ? i_p[k] - I_SINK : 0.0;
             if (v_in[k] - vcm < V_LOW && !warned) begin
                 $display("lingm_model: an input is %0.3f V below vcm, beyond the low-side limit", vcm - v_in[k]);
@@ -130,14 +182,8 @@ module lingm_model #(
 
         // OUTPUT MIRRORS
         // outp takes unit 2's PMOS copy and unit 1's NMOS copy, outn the opposite pair.
-        target = vcm + (i_p[1] - i_n[0]) * R;
-        outp = outp + (target - outp) * (1.0 - $exp(-STEP / (R * C_LOAD)));
-        target = vcm + (i_p[0] - i_n[1]) * R;
-        outn = outn + (target - outn) * (1.0 - $exp(-STEP / (R * C_LOAD)));
-        if (outp > vdd - VOUT_SAT) outp = vdd - VOUT_SAT;
-        if (outp < vss + VOUT_LOW) outp = vss + VOUT_LOW;
-        if (outn > vdd - VOUT_SAT) outn = vdd - VOUT_SAT;
-        if (outn < vss + VOUT_LOW) outn = vss + VOUT_LOW;
+        outp = output_step(outp, i_p[1], i_n[0]);
+        outn = output_step(outn, i_p[0], i_n[1]);
     endtask
 
 endmodule

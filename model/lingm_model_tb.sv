@@ -2,6 +2,7 @@
 `timescale 1ns/1ps
 module lingm_model_tb;
 
+    localparam real PI = 3.14159265358979;
     localparam real VCM = 0.5;
     localparam real R = 200.0e3;
     localparam real V_B = 0.1;
@@ -10,24 +11,54 @@ module lingm_model_tb;
     localparam real N_UT = 0.077;
     localparam real NP_UT = 0.038;
     localparam real V_LOW = -0.35;
+    localparam real F_U = 0.5e6;
+    localparam real F_P1 = 5.0e3;
+    localparam real F_P2 = 1.5e6;
+    localparam real VOUT_SAT = 0.1;
+    localparam real VOUT_LOW = 0.2;
+    localparam real VSD_SAT = 0.1;
 
     real vdd = 0.85, vss = 0.0, vcm = VCM, ibias = 100.0e-9;
     real inp = VCM, inn = VCM, outp, outn;
     real inp_offset = VCM, inn_offset = VCM, outp_offset, outn_offset;
+    real inp_loop = VCM, inn_loop = VCM, outp_loop, outn_loop;
+    real inp_gain = VCM, inn_gain = VCM, outp_gain, outn_gain;
+    real inp_clip = VCM, inn_clip = VCM, outp_clip, outn_clip;
     real inp_wake = VCM + 0.05, inn_wake = VCM - 0.05, outp_wake, outn_wake;
     logic en = 1'b0, en_wake = 1'b0;
     integer failures = 0;
 
-    // Bias and the gn and output poles made fast, so the unit's own loop sets the response.
+    // Bias, gn and the outputs made fast and the copies' knees sharp, so the units' loops and
+    // the battery alone set the response.
     lingm_model #(
         .R(R), .V_B(V_B), .V_SGQ(V_SGQ), .SLEW_GP(SLEW_GP), .N_UT(N_UT), .NP_UT(NP_UT), .V_LOW(V_LOW),
-        .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .C_GN(0.05e-12), .C_LOAD(0.01e-12)
+        .F_P1(50.0), .F_U(F_U), .F_P2(F_P2), .VSD_SAT(0.001), .VOUT_SAT(0.005), .VOUT_LOW(0.005),
+        .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .C_GN(0.05e-12), .C_OUT(0.01e-12)
     ) dut (.vdd, .vss, .inp, .inn, .vcm, .ibias, .en, .outp, .outn);
 
     lingm_model #(
-        .R(R), .V_B(V_B), .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .VOS(5.0e-3)
+        .R(R), .V_B(V_B), .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .VOS(5.0e-3),
+        .F_P1(50.0)
     ) offset_dut (.vdd, .vss, .inp(inp_offset), .inn(inn_offset), .vcm, .ibias, .en,
                   .outp(outp_offset), .outn(outn_offset));
+
+    // second pole at the unity-gain frequency: damping 0.5
+    lingm_model #(
+        .R(R), .V_B(V_B), .V_SGQ(V_SGQ), .SLEW_GP(SLEW_GP), .N_UT(N_UT), .NP_UT(NP_UT),
+        .F_P1(50.0), .F_U(F_U), .F_P2(F_U),
+        .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .C_GN(0.05e-12), .C_OUT(0.01e-12)
+    ) loop_dut (.vdd, .vss, .inp(inp_loop), .inn(inn_loop), .vcm, .ibias, .en, .outp(outp_loop), .outn(outn_loop));
+
+    lingm_model #(
+        .R(R), .V_B(V_B), .V_SGQ(V_SGQ), .SLEW_GP(SLEW_GP), .N_UT(N_UT), .NP_UT(NP_UT),
+        .F_P1(F_P1), .F_U(F_U), .F_P2(F_P2),
+        .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9), .C_GN(0.05e-12), .C_OUT(0.01e-12)
+    ) gain_dut (.vdd, .vss, .inp(inp_gain), .inn(inn_gain), .vcm, .ibias, .en, .outp(outp_gain), .outn(outn_gain));
+
+    lingm_model #(
+        .R(R), .V_B(V_B), .F_P1(50.0), .VSD_SAT(VSD_SAT), .VOUT_SAT(VOUT_SAT), .VOUT_LOW(VOUT_LOW),
+        .T_TAIL(0.0), .TAU_TAIL(1.0e-9), .T_REF(0.0), .TAU_REF(1.0e-9)
+    ) clip_dut (.vdd, .vss, .inp(inp_clip), .inn(inn_clip), .vcm, .ibias, .en, .outp(outp_clip), .outn(outn_clip));
 
     lingm_model #(
         .R(R), .V_B(V_B), .V_SGQ(V_SGQ), .SLEW_GP(SLEW_GP), .N_UT(N_UT), .NP_UT(NP_UT),
@@ -49,7 +80,24 @@ module lingm_model_tb;
         inn = VCM - vd / 2.0;
     endtask
 
-    real start, t63, expected, final_value, peak, settle_time, slew_time;
+    // Output of a copy carrying current into R_L against its knee, (v - vcm)/R = current (1 - 10^(-h/V)),
+    // by bisection; rail is vdd for a PMOS copy and vss for an NMOS copy.
+    function automatic real knee(input real current, input real rail, input real saturation);
+        real low, high, middle, headroom;
+        low = VCM;
+        high = rail;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            headroom = (rail > VCM) ? rail - middle : middle - rail;
+            if ((middle - VCM) / R * ((rail > VCM) ? 1.0 : -1.0) < current * (1.0 - 10.0 ** (-headroom / saturation)))
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    real start, expected, damping, final_value, peak, peak_time, settle_time, slew_time, t_0, high_side, low_side;
 
     initial begin
         // DISABLED
@@ -60,49 +108,90 @@ module lingm_model_tb;
         // GAIN, R_L = R
         en = 1'b1;
         differential(0.05);
-        #20000;
+        #10000;
         check("gain outp", (outp - VCM) / 0.05, 0.99, 1.01);
         check("gain outn", (outn - VCM) / 0.05, -1.01, -0.99);
         check("offset", outp_offset - VCM, 4.9e-3, 5.1e-3);
 
         // DOMINANT POLE
-        // The unit's loop: gm of the pair I_tail/2nU_T into C_gp, MPB's gm I_R/n_pU_T into R.
-        differential(0.0);
-        #20000;
-        differential(0.01);
+        // The loop's DC gain T_0 leaves 1/(1 + T_0) of a small step as error.
+        inp_gain = VCM + 0.005;
+        inn_gain = VCM - 0.005;
+        #10000;
+        high_side = outp_gain;
+        inp_gain = VCM - 0.005;
+        inn_gain = VCM + 0.005;
+        #10000;
+        low_side = outp_gain;
+        t_0 = $sqrt((1.0 + (F_U / F_P1) ** 2) * (1.0 + (F_U / F_P2) ** 2));
+        expected = t_0 / (1.0 + t_0);
+        check("small-signal gain over T_0/(1 + T_0)", (high_side - low_side) / 0.02 / expected, 0.9995, 1.0005);
+
+        // SECOND POLE
+        // With the second pole at the unity-gain frequency, T = GBW/(s (1 + s/W_U)) with
+        // GBW = sqrt(2) W_U, so the closed loop rings at W_N = 2^(1/4) W_U with a damping of
+        // 2^(-1/4)/2: a step overshoots by 23.3 % and peaks at pi/(W_N sqrt(1 - damping^2)).
+        #10000;
+        inp_loop = VCM + 0.002;
+        inn_loop = VCM - 0.002;
         start = $realtime;
-        wait (outp - VCM >= 0.01 * (1.0 - $exp(-1.0)));
-        t63 = ($realtime - start) * 1.0e-9;
-        expected = 2.0 * N_UT * NP_UT / (SLEW_GP * V_B);
-        check("pole time constant", t63 / expected, 0.85, 1.15);
+        peak = 0.0;
+        peak_time = 0.0;
+        repeat (6000) begin
+            #1;
+            if (outp_loop - VCM > peak) begin
+                peak = outp_loop - VCM;
+                peak_time = ($realtime - start) * 1.0e-9;
+            end
+        end
+        final_value = outp_loop - VCM;
+        damping = 0.5 * 2.0 ** (-0.25);
+        expected = $exp(-PI * damping / $sqrt(1.0 - damping ** 2));
+        check("overshoot over its damping's", (peak / final_value - 1.0) / expected, 0.96, 1.04);
+        expected = PI / (2.0 * PI * F_U * 2.0 ** 0.25 * $sqrt(1.0 - damping ** 2));
+        check("peak time over its damping's", peak_time / expected, 0.97, 1.03);
 
         // ONE-SIDED CUT-OFF
         // At vd = +300 mV unit 1 sits 150 mV above vcm, past V_B, and carries nothing;
         // unit 2 still carries (V_B + 150 mV)/R.
         vdd = 0.9;
         differential(0.3);
-        #20000;
+        #10000;
         check("cut-off outp", outp - VCM, 0.249, 0.251);
         check("cut-off outn", outn - VCM, -0.251, -0.249);
         differential(-0.3);
-        #20000;
+        #10000;
         check("cut-off outp, negative", outp - VCM, -0.251, -0.249);
 
-        // CLIPPING AT THE RAILS
+        // SATURATION AT THE RAILS
+        // At vd = +-400 mV one unit carries 300 mV/R, and its copy meets R_L on its knee.
         vdd = 0.8;
-        differential(0.4);
-        #20000;
-        check("clipped outp", outp, 0.699, 0.701);
-        differential(-0.4);
-        #20000;
-        check("clipped outp, negative", outp, 0.199, 0.201);
+        inp_clip = VCM + 0.2;
+        inn_clip = VCM - 0.2;
+        #10000;
+        check("outp on the PMOS copy's knee", outp_clip - knee(0.3 / R, vdd, VOUT_SAT), -0.5e-3, 0.5e-3);
+        check("PMOS copy's share at 300 mV", (outp_clip - VCM) / 0.3, 0.77, 0.79);
+        inp_clip = VCM - 0.2;
+        inn_clip = VCM + 0.2;
+        #10000;
+        check("outp on the NMOS copy's knee", outp_clip - knee(0.3 / R, vss, VOUT_LOW), -0.5e-3, 0.5e-3);
+        check("NMOS copy's share at 300 mV", (VCM - outp_clip) / 0.3, 0.91, 0.93);
+
+        // NODE A SATURATION
+        // With vdd at 0.62 V, MPB can lift node a only to vdd - VSD_SAT = 0.52 V, below vref.
+        vdd = 0.62;
+        inp_clip = VCM + 0.05;
+        inn_clip = VCM - 0.05;
+        #10000;
+        check("current of a saturated battery", clip_dut.i_p[1] * R, 0.0699, 0.0701);
+        check("saturated unit above its input carries nothing", clip_dut.i_p[0] * R, 0.0, 1.0e-4);
 
         // LOW-SIDE LIMIT
         // 50 mV below the limit, the input source takes 50 mV/R that MNB can no longer sink.
         vdd = 0.85;
         inp = VCM + V_LOW - 0.05;
         inn = VCM;
-        #20000;
+        #10000;
         check("input current past the low-side limit", dut.i_in[0] / (0.05 / R), 0.98, 1.02);
         check("no input current within the range", dut.i_in[1], -1.0e-12, 1.0e-12);
 

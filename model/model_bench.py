@@ -7,14 +7,21 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop_pm  # noqa: E402
 import settle  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "model", "blocks")
+VCM = 0.5
 TON = 1.0e-6
-STOP = 61.0e-6   # both wake runs, model and circuit
+STOP = 61.0e-6       # both wake runs, model and circuit
+DC_STOP = 31.0e-6    # circuit at vd = +300 mV and -300 mV
+FINAL_SPAN = 5.0e-6
 SOURCE_OHM = 10.0e3  # bench source resistance of each input
+REFERENCE_HZ = 1.0e3
+KEPT = 0.9           # share of a copy's current at its saturation voltage
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def need(name):
@@ -58,7 +65,20 @@ def printed(output, name):
     match = re.search(rf"^{name} = (\S+)", output, re.M)
     if not match:
         raise SystemExit(f"{name} was not printed")
-    return float(match[1])
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise SystemExit(f"{name} = {match[1]} is not a number") from None
+    if not np.isfinite(value):
+        raise SystemExit(f"{name} is not finite")
+    return value
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise SystemExit(f"{text} is not a SPICE number")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
 # MEASUREMENTS ON WAVEFORMS
@@ -83,12 +103,18 @@ def first_order(time, value, start, final, after):
     return t10 - tau * np.log(1.0 / 0.9) - after, tau
 
 
-def slope_factor(s_small, s_large, x_small, x_large):
-    """n U_T of the pair from two slew rates, s_small / s_large = tanh(x_small / 2nU_T) / tanh(x_large / 2nU_T)."""
+def settled(time, value, span=1.0e-6):
+    return float(np.mean(value[time >= time[-1] - span]))
+
+
+def slope_factor(s_small, s_large, x_small, x_large, leak_small=0.0, leak_large=0.0):
+    """n U_T of the pair from two slew rates, s = S (tanh(x / 2nU_T) + leak / 2nU_T), where leak is the
+    pull of the pair's output conductance as an input voltage."""
     ratio = s_small / s_large
 
     def predicted(n_ut):
-        return np.tanh(x_small / (2 * n_ut)) / np.tanh(x_large / (2 * n_ut))
+        return ((np.tanh(x_small / (2 * n_ut)) + leak_small / (2 * n_ut))
+                / (np.tanh(x_large / (2 * n_ut)) + leak_large / (2 * n_ut)))
 
     low, high = 1.0e-3, 1.0
     if not predicted(high) < ratio < predicted(low):
@@ -115,47 +141,196 @@ def low_side_limit(v_source, v_in, v_ref, resistance, share=0.1):
     return float(v_in[lost[0]])
 
 
-def settled(time, value, span=1.0e-6):
-    return float(np.mean(value[time >= time[-1] - span]))
+def copy_saturation(v_out, current, rail, sourcing):
+    """Headroom from the output to the rail at which a copy keeps KEPT of the current it carries with the
+    output at vcm, the sweep's first point; the copy must source towards vdd and sink towards vss."""
+    if v_out.size < 10 or abs(v_out[0] - VCM) > 1e-6:
+        raise SystemExit("the output sweep must start at vcm")
+    towards = np.diff(v_out) * (rail - VCM)
+    if np.any(towards <= 0):
+        raise SystemExit("the output sweep must run monotonically towards its rail")
+    if (current[0] > 0) != sourcing or current[0] == 0:
+        raise SystemExit("the copy's current has the wrong sign at vcm")
+    headroom = np.abs(rail - v_out)
+    share = current / current[0]
+    inside = (rail - v_out) * (rail - VCM) >= 0
+    below = np.nonzero(inside & (share < KEPT))[0]
+    if below.size == 0:
+        raise SystemExit(f"the copy keeps {KEPT:.0%} of its current up to the rail")
+    k = below[0]
+    if k == 0:
+        raise SystemExit("the copy has lost its current already at vcm")
+    fraction = (share[k - 1] - KEPT) / (share[k - 1] - share[k])
+    return float(headroom[k - 1] + fraction * (headroom[k] - headroom[k - 1]))
+
+
+def node_a_saturation(v_a, vdd, v_ref):
+    """Least V_SD of MPB: vdd less the highest node a reached with the pair driven to its limit."""
+    top = float(np.max(v_a))
+    if not v_ref < top < vdd:
+        raise SystemExit(f"node a peaks at {top:.3f} V, not between vref and vdd")
+    return vdd - top
+
+
+def wiring_capacitance(text, cell, nets):
+    """Sum of the extracted capacitors on each net inside a subcircuit, each counted as to ground."""
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise SystemExit(f"no subcircuit {cell} in the netlist")
+    total = {net: 0.0 for net in nets}
+    found = {net: 0 for net in nets}
+    for line in match[0].splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        value = spice_number(fields[3])
+        for net in nets:
+            if net in (fields[1].lower(), fields[2].lower()):
+                total[net] += value
+                found[net] += 1
+    for net in nets:
+        if found[net] == 0:
+            raise SystemExit(f"{cell} has no extracted capacitor on {net}; is its extraction simulated?")
+    return total
+
+
+# LOOP
+def loop_dc_gain(f_p1, f_u, f_p2):
+    """DC gain of T = T_0 / ((1 + jf/f_p1)(1 + jf/f_p2)) that crosses unity at f_u, as the model takes it."""
+    return np.sqrt((1 + (f_u / f_p1) ** 2) * (1 + (f_u / f_p2) ** 2))
+
+
+def loop_parameters(freq, loop_gain):
+    """Dominant pole, unity-gain frequency and the second pole that gives the same phase at unity."""
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 10.0:
+        raise SystemExit(f"the loop's phase is {phase[0]:.0f} degrees at {freq[0]:g} Hz, not negative feedback")
+    if magnitude[0] <= np.sqrt(2.0):
+        raise SystemExit("the loop has no gain at its lowest frequency")
+
+    def first_below(level):
+        below = np.nonzero(magnitude < level)[0]
+        if below.size == 0:
+            raise SystemExit(f"the loop gain never falls below {level:.3g}")
+        k = below[0]
+        if k == 0:
+            raise SystemExit("the loop gain starts below the level sought")
+        share = np.log(magnitude[k - 1] / level) / np.log(magnitude[k - 1] / magnitude[k])
+        return 10 ** (np.log10(freq[k - 1]) + share * np.log10(freq[k] / freq[k - 1])), k, share
+
+    f_p1, _, _ = first_below(magnitude[0] / np.sqrt(2.0))
+    f_u, k, share = first_below(1.0)
+    phase_u = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    excess = -phase_u - np.degrees(np.arctan(f_u / f_p1))
+    if not 0.0 < excess < 90.0:
+        raise SystemExit(f"the phase at unity gain, {phase_u:.1f} degrees, fits no second pole")
+    return f_p1, f_u, f_u / np.tan(np.radians(excess))
+
+
+# BANDWIDTH
+def bandwidth(freq, response, reference=REFERENCE_HZ):
+    """-3 dB frequency of a response against its magnitude at the reference frequency, with the
+    response within 45 degrees of its input there."""
+    magnitude = np.abs(response)
+    if np.any(np.diff(freq) <= 0) or not freq[0] <= reference < freq[-1]:
+        raise SystemExit("the frequencies must rise through the reference")
+    at = np.interp(np.log10(reference), np.log10(freq), np.arange(freq.size))
+    k = int(at)
+    value = response[k] + (at - k) * (response[min(k + 1, freq.size - 1)] - response[k])
+    if abs(np.degrees(np.angle(value))) > 45.0 or abs(value) == 0:
+        raise SystemExit("the response is not in phase with its input at the reference frequency")
+    edge = abs(value) / np.sqrt(2.0)
+    below = np.nonzero((magnitude < edge) & (freq > reference))[0]
+    if below.size == 0:
+        raise SystemExit("the response never falls 3 dB")
+    k = below[0]
+    share = np.log(magnitude[k - 1] / edge) / np.log(magnitude[k - 1] / magnitude[k])
+    return float(10 ** (np.log10(freq[k - 1]) + share * np.log10(freq[k] / freq[k - 1])))
+
+
+def step_response(time, value, start, step, freq):
+    """Frequency response from the output's rise after an input step at start, as the sum of its increments."""
+    if np.any(np.diff(time) <= 0) or not time[0] < start < time[-1]:
+        raise SystemExit("the step record must rise in time across the step")
+    before = value[time < start]
+    if before.size < 2 or np.ptp(before) > 1e-3 * abs(step):
+        raise SystemExit("the output is not at rest before the step")
+    after = time >= start
+    increments = np.diff(np.concatenate(([before[-1]], value[after])))
+    delay = time[after] - start
+    return np.exp(-2j * np.pi * np.outer(freq, delay)) @ increments / step
+
+
+# COMPARISON
+def relative_errors(pairs):
+    """Magnitude of each model figure's error against the circuit's, in percent of the circuit's."""
+    errors = []
+    for model, circuit in pairs:
+        if not np.isfinite(model) or not np.isfinite(circuit) or circuit == 0:
+            raise SystemExit("a figure to compare is not a finite number, or the circuit's is zero")
+        errors.append(abs(model - circuit) / abs(circuit) * 100)
+    return errors
 
 
 # BLOCK SIMULATIONS AND THE PARAMETERS THEY GIVE
 def derive(vdd):
-    resistance = printed(ngspice("resistor"), "resistor_ohm")
+    output = ngspice("load")
+    resistance = printed(output, "resistor_ohm")
+    load = printed(output, "load_capacitance_f")
+    wiring = wiring_capacitance(open(need("SIGNOFF_NETLIST")).read(), "gm_core", ("outp", "outn"))
 
+    # BIAS
     ngspice("bias")
     time, bias = table("bias.txt", 6)
     nb, vref, gpq, gnq, vcm, supply = bias.T
     vref_final, vcm_final, nb_final = settled(time, vref), settled(time, vcm), settled(time, nb)
     v_b = vref_final - vcm_final
-    i_on = -settled(time, supply)
-    i_off = -float(np.mean(supply[(time > 0.5 * TON) & (time < 0.95 * TON)]))
     i_q = v_b / resistance
+    bias_on = -settled(time, supply)
+    bias_off = -float(np.mean(supply[(time > 0.5 * TON) & (time < 0.95 * TON)]))
+    settled_bias = {"vref_final": vref_final, "vcm_final": vcm_final, "nb_final": nb_final}
 
-    ngspice("units", {"vref_final": vref_final, "vcm_final": vcm_final, "nb_final": nb_final})
-    time_u, units = table("units.txt", 9)
+    # UNITS WAKING
+    ngspice("units", settled_bias)
+    time_u, units = table("units.txt", 10)
     gp, gn, a, v_in = units[:, 0:2].T, units[:, 2:4].T, units[:, 4:6].T, units[:, 6:8].T
+    core = units[:, 9]
+    core_on = -settled(time_u, core)
+    core_off = -float(np.mean(core[(time_u > 0.5 * TON) & (time_u < 0.95 * TON)]))
     current = np.array([(vref_final - settled(time_u, v_in[k])) / resistance for k in (0, 1)])
     if np.any(current <= 0) or current[0] == current[1]:
         raise SystemExit("the units' battery currents are not two different positive values")
     spread = np.log(current[1] / current[0])
     np_ut = (settled(time_u, gp[0]) - settled(time_u, gp[1])) / spread
     nn_ut = (settled(time_u, gn[1]) - settled(time_u, gn[0])) / spread
+    v_sgq = vdd - settled(time, gpq)
+    v_gnq = settled(time, gnq)
 
-    # slew of gp while the battery is still off, so node a sits at the input
-    slew, drive = [], []
+    # LOOP
+    output = ngspice("loop", settled_bias)
+    vos = printed(output, "outp_v") - VCM
+    freq, (v_a, v_fb) = loop_pm.read_complex(os.path.join(FOLDER, "loop_voltage.txt"), 2)
+    freq_i, (i_probe,) = loop_pm.read_complex(os.path.join(FOLDER, "loop_current.txt"), 1)
+    if freq.size != freq_i.size or not np.allclose(freq, freq_i):
+        raise SystemExit("the loop's two injections use other frequencies")
+    f_p1, f_u, f_p2 = loop_parameters(freq, loop_pm.tian_loop_gain(v_a, v_fb, i_probe))
+    amplifier_gain = loop_dc_gain(f_p1, f_u, f_p2) * np_ut / v_b
+
+    # Slew of gp while the battery is still off, so node a sits at the input. The pair's output
+    # conductance pulls gp towards its quiescent level as well, as much as an input of
+    # (gp - gp_q)/amplifier_gain would.
+    slew, drive, leak = [], [], []
     for k in (0, 1):
         start = crossing(time_u, gp[k], vdd - 0.08, TON, falling=True)
         stop = crossing(time_u, gp[k], vdd - 0.20, TON, falling=True)
         window = (time_u >= start) & (time_u <= stop)
         slew.append(0.12 / (stop - start))
         drive.append(float(np.mean(vref_final - a[k][window])))
+        leak.append(float(np.mean(gp[k][window] - (vdd - v_sgq))) / amplifier_gain)
     small, large = np.argsort(drive)
-    n_ut = slope_factor(slew[small], slew[large], drive[small], drive[large])
-    slew_gp = slew[large] / np.tanh(drive[large] / (2 * n_ut))
-
-    v_sgq = vdd - settled(time, gpq)
-    v_gnq = settled(time, gnq)
+    n_ut = slope_factor(slew[small], slew[large], drive[small], drive[large], leak[small], leak[large])
+    slew_gp = slew[large] / (np.tanh(drive[large] / (2 * n_ut)) + leak[large] / (2 * n_ut))
 
     # gn charged by MPC's copy against its diode, taken where gn is halfway up
     c_gn = []
@@ -175,55 +350,72 @@ def derive(vdd):
     tau_tail = (t90 - t10) / np.log(9.0)
     t_tail = t10 - tau_tail * np.log(1.0 / 0.9) - TON
 
-    ngspice("low_side", {"vref_final": vref_final, "nb_final": nb_final})
-    v_source, low = table("low_side.txt", 1)
-    v_low = low_side_limit(v_source, low[:, 0], vref_final, resistance) - vcm_final
+    # SATURATION
+    ngspice("outputs", settled_bias)
+    v_high, high = table("output_high.txt", 1)
+    v_low, low = table("output_low.txt", 1)
+    vout_sat = copy_saturation(v_high, high[:, 0], vdd, sourcing=True)
+    vout_low = copy_saturation(v_low, low[:, 0], 0.0, sourcing=False)
+    ngspice("node_a", settled_bias)
+    _, node_a = table("node_a.txt", 1)
+    vsd_sat = node_a_saturation(node_a[:, 0], vdd, vref_final)
+    ngspice("low_side", settled_bias)
+    v_source, low_side = table("low_side.txt", 1)
+    v_low_side = low_side_limit(v_source, low_side[:, 0], vref_final, resistance) - vcm_final
 
     return {
         "R": resistance, "V_B": v_b, "V_SGQ": v_sgq, "V_GNQ": v_gnq,
         "T_TAIL": t_tail, "TAU_TAIL": tau_tail, "T_REF": t_ref, "TAU_REF": tau_ref,
-        "SLEW_GP": slew_gp, "N_UT": n_ut, "NP_UT": np_ut, "NN_UT": nn_ut,
-        "C_GN": float(np.mean(c_gn)), "V_LOW": v_low, "I_ON": i_on, "I_OFF": i_off,
+        "SLEW_GP": slew_gp, "N_UT": n_ut, "NP_UT": np_ut, "NN_UT": nn_ut, "C_GN": float(np.mean(c_gn)),
+        "F_P1": f_p1, "F_U": f_u, "F_P2": f_p2,
+        "V_LOW": v_low_side, "VSD_SAT": vsd_sat, "VOS": vos,
+        "I_ON": bias_on + core_on, "I_OFF": bias_off + core_off,
+        "C_OUT": load + 0.5 * (wiring["outp"] + wiring["outn"]), "VOUT_SAT": vout_sat, "VOUT_LOW": vout_low,
     }
 
 
-# MODEL AND CIRCUIT WAKE
-def model_wake(parameters, vdd):
+# MODEL
+def model_runs(parameters, vdd):
     with open(os.path.join(FOLDER, "lingm_params.svh"), "w") as handle:
         handle.write(",\n".join(f"        .{key}({value:.6e})" for key, value in parameters.items()) + "\n")
-    binary = os.path.join(FOLDER, "model_wake.vvp")
-    sources = [os.path.join(ROOT, "model", name) for name in ("lingm_model.sv", "wake_tb.sv")]
-    log = os.path.join(FOLDER, "model_wake.log")
+    binary = os.path.join(FOLDER, "model_runs.vvp")
+    sources = [os.path.join(ROOT, "model", name) for name in ("lingm_model.sv", "compare_tb.sv")]
+    log = os.path.join(FOLDER, "model_runs.log")
     with open(log, "w") as handle:
         steps = [["iverilog", "-g2012", "-I", FOLDER, "-o", binary, *sources], ["vvp", "-n", binary, f"+vdd={vdd}"]]
         for step in steps:
             if subprocess.run(step, cwd=FOLDER, stdout=handle, stderr=subprocess.STDOUT).returncode != 0:
-                raise SystemExit(f"the model's wake failed, see {log}")
-    if "model wake done" not in open(log).read():
-        raise SystemExit(f"the model's wake did not reach its end, see {log}")
-    return {sign: table_wave(f"model_wake_{name}.txt") for name, sign in (("pos", 1), ("neg", -1))}
+                raise SystemExit(f"the model's runs failed, see {log}")
+    output = open(log).read()
+    if "model runs done" not in output:
+        raise SystemExit(f"the model's runs did not reach their end, see {log}")
+    wake = {sign: table_wave(f"model_wake_{name}.txt", STOP) for name, sign in (("pos", 1), ("neg", -1))}
+    time, value = table("model_step.txt", 1)
+    freq = np.logspace(np.log10(REFERENCE_HZ) - 1, 8, 1200)
+    response = step_response(time, value[:, 0], printed(output, "step_time"), printed(output, "step_vd"), freq)
+    dc = {1: printed(output, "outp_high") - VCM, -1: printed(output, "outp_low") - VCM}
+    return wake, bandwidth(freq, response), dc
 
 
-def table_wave(name):
+def table_wave(name, stop):
     time, value = table(name, 1)
-    if np.any(np.diff(time) <= 0) or time[-1] < STOP - 1e-9:
-        raise SystemExit(f"{name}: time does not rise to the stop time of {STOP * 1e6:g} us")
+    if np.any(np.diff(time) <= 0) or time[-1] < stop - 1e-9:
+        raise SystemExit(f"{name}: time does not rise to the stop time of {stop * 1e6:g} us")
     return time, value[:, 0]
 
 
-def circuit_wake():
+# WHOLE CIRCUIT
+def circuit_runs():
     ngspice("circuit_wake")
-    return {sign: table_wave(f"circuit_wake_{name}.txt") for name, sign in (("pos", 1), ("neg", -1))}
-
-
-def wake_errors(pairs):
-    """Error of each model wake time against the circuit's, in percent of the circuit's."""
-    errors = []
-    for model_us, circuit_us in pairs:
-        if not circuit_us > 0 or not np.isfinite(model_us):
-            raise SystemExit("a wake time is not a positive number")
-        errors.append(abs(model_us - circuit_us) / circuit_us * 100)
-    return errors
+    wake = {sign: table_wave(f"circuit_wake_{name}.txt", STOP) for name, sign in (("pos", 1), ("neg", -1))}
+    ngspice("circuit_ac")
+    freq, response = table("circuit_ac.txt", 2)
+    ngspice("circuit_dc")
+    dc = {}
+    for name, sign in (("pos", 1), ("neg", -1)):
+        time, value = table_wave(f"circuit_dc_{name}.txt", DC_STOP)
+        dc[sign] = settled(time, value, FINAL_SPAN) - VCM
+    return wake, bandwidth(freq, response[:, 0] + 1j * response[:, 1]), dc
 
 
 def main():
@@ -233,17 +425,33 @@ def main():
     for key, value in parameters.items():
         print(f"model_{key.lower()} = {value:.6g}")
 
-    model = model_wake(parameters, vdd)
-    circuit = circuit_wake()
+    model_wake, model_bw, model_dc = model_runs(parameters, vdd)
+    circuit_wake, circuit_bw, circuit_dc = circuit_runs()
+
     pairs = []
     for name, sign in (("pos", 1), ("neg", -1)):
-        pairs.append((settle.settle_time(*model[sign], sign, TON) * 1e6, settle.settle_time(*circuit[sign], sign, TON) * 1e6))
+        pairs.append((settle.settle_time(*model_wake[sign], sign, TON) * 1e6,
+                      settle.settle_time(*circuit_wake[sign], sign, TON) * 1e6))
         print(f"model_settle_{name}_us = {pairs[-1][0]:.4f}")
         print(f"circuit_settle_{name}_us = {pairs[-1][1]:.4f}")
-    errors = wake_errors(pairs)
+    errors = relative_errors(pairs)
     for name, error in zip(("pos", "neg"), errors):
         print(f"wake_err_{name}_pct = {error:.2f}")
     print(f"wake_err_pct = {max(errors):.2f}")
+
+    print(f"model_bw_khz = {model_bw / 1e3:.2f}")
+    print(f"circuit_bw_khz = {circuit_bw / 1e3:.2f}")
+    print(f"bw_err_pct = {relative_errors([(model_bw, circuit_bw)])[0]:.2f}")
+
+    pairs = []
+    for name, sign in (("pos", 1), ("neg", -1)):
+        pairs.append((model_dc[sign] * 1e3, circuit_dc[sign] * 1e3))
+        print(f"model_dc_{name}_mv = {pairs[-1][0]:.2f}")
+        print(f"circuit_dc_{name}_mv = {pairs[-1][1]:.2f}")
+    errors = relative_errors(pairs)
+    for name, error in zip(("pos", "neg"), errors):
+        print(f"dc_err_{name}_pct = {error:.2f}")
+    print(f"dc_err_pct = {max(errors):.2f}")
 
 
 if __name__ == "__main__":

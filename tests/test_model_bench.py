@@ -7,7 +7,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import model_bench  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 
+
+# WAVEFORMS
 def test_crossing_rising_and_falling():
     time = np.linspace(0, 10e-6, 1001)
     ramp = time / 10e-6
@@ -42,11 +45,21 @@ def test_first_order_falling():
     assert tau == pytest.approx(0.5e-6, rel=0.01)
 
 
+# SLEW OF THE PAIR
 def test_slope_factor_known_answer():
     n_ut = 0.05
     small, large = np.tanh(0.05 / (2 * n_ut)), np.tanh(0.15 / (2 * n_ut))
     assert model_bench.slope_factor(small, large, 0.05, 0.15) == pytest.approx(n_ut, rel=1e-4)
     assert model_bench.slope_factor(2 * small, 2 * large, 0.05, 0.15) == pytest.approx(n_ut, rel=1e-4)
+
+
+def test_slope_factor_with_the_pairs_output_conductance():
+    n_ut, leak = 0.08, 0.005
+    small = np.tanh(0.05 / (2 * n_ut)) + leak / (2 * n_ut)
+    large = np.tanh(0.15 / (2 * n_ut)) + leak / (2 * n_ut)
+    assert model_bench.slope_factor(small, large, 0.05, 0.15, leak, leak) == pytest.approx(n_ut, rel=1e-4)
+    # read without the leak, the same slews give another slope factor
+    assert model_bench.slope_factor(small, large, 0.05, 0.15) < 0.9 * n_ut
 
 
 def test_slope_factor_swapped_rates_fail():
@@ -55,6 +68,7 @@ def test_slope_factor_swapped_rates_fail():
         model_bench.slope_factor(large, small, 0.05, 0.15)
 
 
+# LOW-SIDE LIMIT
 def test_low_side_limit_known_answer():
     resistance, v_ref = 200e3, 0.6
     v_source = np.linspace(0.5, 0.0, 101)
@@ -75,19 +89,171 @@ def test_low_side_limit_fails_without_limit_or_on_a_rising_sweep():
         model_bench.low_side_limit(v_source[::-1], v_source[::-1], 0.6, 200e3)
 
 
-def test_wake_errors_in_both_orders():
-    assert model_bench.wake_errors([(6.0, 5.0), (5.0, 5.0)]) == pytest.approx([20.0, 0.0])
-    assert max(model_bench.wake_errors([(5.0, 5.0), (4.0, 5.0)])) == pytest.approx(20.0)
-    assert max(model_bench.wake_errors([(4.5, 5.0), (6.0, 5.0)])) == pytest.approx(20.0)
+# SATURATION
+def copy_current(v_out, rail, saturation, current):
+    return current * (1 - 10 ** (-np.abs(rail - v_out) / saturation))
 
 
-def test_wake_errors_reject_a_dead_circuit():
+def test_copy_saturation_known_answers():
+    high = np.linspace(0.5, 0.85, 176)
+    assert model_bench.copy_saturation(high, copy_current(high, 0.85, 0.07, 1.2e-6), 0.85, sourcing=True) \
+        == pytest.approx(0.07, rel=0.01)
+    low = np.linspace(0.5, 0.0, 251)
+    assert model_bench.copy_saturation(low, -copy_current(low, 0.0, 0.12, 1.2e-6), 0.0, sourcing=False) \
+        == pytest.approx(0.12, rel=0.01)
+
+
+def test_copy_saturation_ignores_points_past_the_rail():
+    high = np.linspace(0.5, 0.95, 226)
+    current = np.where(high < 0.8, copy_current(high, 0.8, 0.08, 1e-6), -1e-6)
+    assert model_bench.copy_saturation(high, current, 0.8, sourcing=True) == pytest.approx(0.08, rel=0.01)
+
+
+def test_copy_saturation_fails_on_a_wrong_sign_or_sweep():
+    high = np.linspace(0.5, 0.85, 176)
+    current = copy_current(high, 0.85, 0.07, 1.2e-6)
     with pytest.raises(SystemExit):
-        model_bench.wake_errors([(5.0, 0.0)])
+        model_bench.copy_saturation(high, -current, 0.85, sourcing=True)
     with pytest.raises(SystemExit):
-        model_bench.wake_errors([(float("nan"), 5.0)])
+        model_bench.copy_saturation(high[::-1], current[::-1], 0.85, sourcing=True)
+    with pytest.raises(SystemExit):
+        model_bench.copy_saturation(high, np.full_like(high, 1e-6), 0.85, sourcing=True)
+    with pytest.raises(SystemExit):
+        model_bench.copy_saturation(high + 0.01, current, 0.85, sourcing=True)
 
 
+def test_node_a_saturation():
+    swept = np.concatenate((np.linspace(0.6, 0.84, 20), np.full(20, 0.845)))
+    assert model_bench.node_a_saturation(swept, 0.85, 0.6) == pytest.approx(0.005)
+    with pytest.raises(SystemExit):
+        model_bench.node_a_saturation(np.full(40, 0.55), 0.85, 0.6)
+    with pytest.raises(SystemExit):
+        model_bench.node_a_saturation(np.full(40, 0.86), 0.85, 0.6)
+
+
+# EXTRACTED WIRING
+def test_wiring_capacitance_of_each_output():
+    text = open(os.path.join(CASES, "gm_core_extracted.spice")).read()
+    total = model_bench.wiring_capacitance(text, "gm_core", ("outp", "outn"))
+    assert total["outp"] == pytest.approx(7.0e-15)
+    assert total["outn"] == pytest.approx(4.5e-15)
+
+
+def test_wiring_capacitance_fails_without_the_cell_or_its_capacitors():
+    text = open(os.path.join(CASES, "gm_core_extracted.spice")).read()
+    with pytest.raises(SystemExit):
+        model_bench.wiring_capacitance(text, "vi_unit", ("outp",))
+    with pytest.raises(SystemExit):
+        model_bench.wiring_capacitance(text, "gm_core", ("outp", "gcas1"))
+
+
+def test_spice_number():
+    assert model_bench.spice_number("4.6f") == pytest.approx(4.6e-15)
+    assert model_bench.spice_number("2.3e-15") == pytest.approx(2.3e-15)
+    assert model_bench.spice_number("1.5MEG") == pytest.approx(1.5e6)
+    assert model_bench.spice_number("10pF") == pytest.approx(1e-11)
+    with pytest.raises(SystemExit):
+        model_bench.spice_number("fast")
+
+
+# LOOP
+FREQ = np.logspace(1, 8, 281)
+
+
+def loop(gain, pole1, pole2, pole3=None):
+    s = 2j * np.pi * FREQ
+    value = gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    return value if pole3 is None else value / (1 + s / (2 * np.pi * pole3))
+
+
+def test_loop_parameters_of_two_poles():
+    f_p1, f_u, f_p2 = model_bench.loop_parameters(FREQ, loop(110.0, 4.5e3, 1.5e6))
+    assert f_p1 == pytest.approx(4.5e3, rel=0.01)
+    assert f_p2 == pytest.approx(1.5e6, rel=0.02)
+    assert model_bench.loop_dc_gain(f_p1, f_u, f_p2) == pytest.approx(110.0, rel=0.01)
+    assert abs(loop(110.0, 4.5e3, 1.5e6)[np.argmin(np.abs(FREQ - f_u))]) == pytest.approx(1.0, rel=0.05)
+
+
+def test_loop_parameters_lump_higher_poles_into_the_second():
+    # a third pole adds phase at unity, which the second pole takes over
+    _, _, lumped = model_bench.loop_parameters(FREQ, loop(110.0, 4.5e3, 2.0e6, 4.0e6))
+    assert lumped < 2.0e6
+
+
+def test_loop_parameters_fail_on_positive_feedback_or_no_crossing():
+    with pytest.raises(SystemExit):
+        model_bench.loop_parameters(FREQ, -loop(110.0, 4.5e3, 1.5e6))
+    with pytest.raises(SystemExit):
+        model_bench.loop_parameters(FREQ, loop(100.0, 1e7, 2e7))
+    with pytest.raises(SystemExit):
+        model_bench.loop_parameters(FREQ, loop(1.2, 1e3, 1e6))
+
+
+# BANDWIDTH
+def test_bandwidth_of_a_first_order_response():
+    freq = np.logspace(2, 8, 241)
+    assert model_bench.bandwidth(freq, 1 / (1 + 1j * freq / 600e3)) == pytest.approx(600e3, rel=0.005)
+    # against its gain at the reference, not at the lowest frequency
+    assert model_bench.bandwidth(freq, 0.5 / (1 + 1j * freq / 600e3)) == pytest.approx(600e3, rel=0.005)
+
+
+def test_bandwidth_fails_inverted_or_flat():
+    freq = np.logspace(2, 8, 241)
+    with pytest.raises(SystemExit):
+        model_bench.bandwidth(freq, -1 / (1 + 1j * freq / 600e3))
+    with pytest.raises(SystemExit):
+        model_bench.bandwidth(freq, np.ones_like(freq, dtype=complex))
+
+
+def test_step_response_of_first_and_second_order():
+    time = np.arange(0, 30e-6, 5e-9)
+    start, step = 5e-6, 0.002
+    since = np.clip(time - start, 0, None)
+    freq = np.logspace(2, 8, 481)
+
+    tau = 0.25e-6
+    first = 0.5 + step * (time >= start) * (1 - np.exp(-since / tau))
+    response = model_bench.step_response(time, first, start, step, freq)
+    assert model_bench.bandwidth(freq, response) == pytest.approx(1 / (2 * np.pi * tau), rel=0.01)
+
+    # damping 1/sqrt(2): -3 dB at the natural frequency
+    natural = 2 * np.pi * 700e3
+    damped = natural / np.sqrt(2)
+    second = 0.5 + step * (time >= start) * (1 - np.exp(-damped * since) * (np.cos(damped * since)
+                                                                           + np.sin(damped * since)))
+    response = model_bench.step_response(time, second, start, step, freq)
+    assert model_bench.bandwidth(freq, response) == pytest.approx(700e3, rel=0.01)
+
+
+def test_step_response_fails_unless_at_rest_before_the_step():
+    time = np.arange(0, 30e-6, 5e-9)
+    moving = 0.5 + 1e-3 * np.sin(2 * np.pi * time / 3e-6)
+    with pytest.raises(SystemExit):
+        model_bench.step_response(time, moving, 5e-6, 0.002, np.logspace(3, 7, 10))
+    with pytest.raises(SystemExit):
+        model_bench.step_response(time, np.full_like(time, 0.5), 40e-6, 0.002, np.logspace(3, 7, 10))
+
+
+# COMPARISON
+def test_relative_errors_in_both_orders():
+    assert model_bench.relative_errors([(6.0, 5.0), (5.0, 5.0)]) == pytest.approx([20.0, 0.0])
+    assert max(model_bench.relative_errors([(5.0, 5.0), (4.0, 5.0)])) == pytest.approx(20.0)
+    assert max(model_bench.relative_errors([(4.5, 5.0), (6.0, 5.0)])) == pytest.approx(20.0)
+
+
+def test_relative_errors_of_negative_figures_are_magnitudes():
+    assert model_bench.relative_errors([(-247.0, -260.0)]) == pytest.approx([5.0])
+    assert model_bench.relative_errors([(247.0, -247.0)]) == pytest.approx([200.0])
+
+
+def test_relative_errors_reject_a_dead_circuit():
+    with pytest.raises(SystemExit):
+        model_bench.relative_errors([(5.0, 0.0)])
+    with pytest.raises(SystemExit):
+        model_bench.relative_errors([(float("nan"), 5.0)])
+
+
+# FILES
 def test_table_rejects_garbled_file(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "FOLDER", str(tmp_path))
     (tmp_path / "bias.txt").write_text("0 1 2\n1 nan 3\n" * 10)
@@ -95,3 +261,11 @@ def test_table_rejects_garbled_file(tmp_path, monkeypatch):
         model_bench.table("bias.txt", 2)
     with pytest.raises((SystemExit, OSError)):
         model_bench.table("missing.txt", 2)
+
+
+def test_printed_value():
+    output = "Doing analysis\noutp_v = 0.499781\nstep_vd = nan\nvos = 1.2.3\n"
+    assert model_bench.printed(output, "outp_v") == pytest.approx(0.499781)
+    for name in ("missing", "step_vd", "vos"):
+        with pytest.raises(SystemExit):
+            model_bench.printed(output, name)

@@ -1,20 +1,31 @@
-model block: bias_tree and batt_bias waking into gm_core, inputs at vcm
-.param ton=1u cload=0.2p enable_low=0
+model block: bias_tree and batt_bias waking into gm_core with both loops held open at fb
+.param ton=1u cload=0.2p
+.include $ROOT/model/blocks/core_fixture.inc
 Vsp sp 0 0.5
 Vsn sn 0 0.5
-.include $ROOT/benches/lingm_sources.inc
+
+* BIAS SUPPLY AND REFERENCE
+* The bias blocks have their own supply, so its current is theirs alone.
+Vddb vddb 0 {vdd}
+Vbsup bsup 0 {vdd}
+Iref bsup ibias 100n
+Rcm cms vcm 10k
+Ven ens 0 pulse(0 {vdig} {ton} 10n 10n 1 2)
+Ren ens en 1k
 
 * BIAS UNDER TEST
-X1 vdd 0 ibias en en_b nb pb bias_tree
-X2 vdd 0 vcm pb en en_b vref gpq gnq batt_bias
+X1 vddb 0 ibias en en_b nb pb bias_tree
+X2 vddb 0 vcm pb en en_b vref gpq gnq batt_bias
 
 * NEXT STAGE
-X3 vdd 0 inp inn a1 a1 a2 a2 vref nb en en_b outp outn gm_core
+* fb at vdd steers each tail into M1, so gp stays at vdd and neither unit wakes,
+* while nb and vref carry the tails' and the pairs' gates.
+X3 vdd 0 inp inn a1 vdd a2 vdd vref nb en en_b outp outn gm_core
 
 .control
 set num_threads=1
 set wr_singlescale
 tran 10n 12u 0 10n
-wrdata bias.txt v(nb) v(vref) v(gpq) v(gnq) v(vcm) i(vdd)
+wrdata bias.txt v(nb) v(vref) v(gpq) v(gnq) v(vcm) i(vddb)
 .endc
 .end

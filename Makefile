@@ -113,7 +113,7 @@ pd-split: gds
 MODEL_PARAMS := build/signoff/lingm.sim.model/spec/model/tt
 
 model-params: gds
-	signoff sim $(CONFIG) model --corner tt
+	$(SIM) model --corner tt
 
 spectra: model-params
 	python3 model/spectra.py --params $(MODEL_PARAMS) --vdd 0.85 --out build/spectra

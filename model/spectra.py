@@ -33,7 +33,7 @@ def point(binary, out, vdd, vpp, frequency):
 
 
 def transistors(bench, corner):
-    done = subprocess.run(["signoff", "sim", "signoff/lingm.toml", bench, "--corner", corner],
+    done = subprocess.run(["signoff", "sim", "-j", "2", "signoff/lingm.toml", bench, "--corner", corner],
                           cwd=ROOT, capture_output=True, text=True)
     match = re.search(rf"^{bench} {corner}: .*\bthd_db=(\S+?),", done.stdout, re.M)
     if done.returncode != 0 or not match:

@@ -3,6 +3,7 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom seq flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
+RULE_GDS := build/gds/gm_core.gds
 COSIM_HEADERS := $(COSIM)_obj_dir
 
 # DATASHEET RUNS
@@ -59,11 +60,16 @@ $(COSIM).so: rtl/lingm_seq.sv benches/lingm_seq_cosim.sv
 	test "$$(grep VL_DATA $(COSIM_HEADERS)/outputs.h)" = "VL_DATA(8,pins_out,1,0)"
 	test -z "$$(grep VL_DATA $(COSIM_HEADERS)/inouts.h)"
 
-# the project's own measurements of LU.b and the wide-metal spacing; both run even when the first fails
+# The project's own layout rules on every drawn GDS: LU.b, the wide-metal spacing and the cover of
+# matched groups (from CELL.groups.json beside each GDS). Every check runs even when one fails.
 rules:
 	@status=0; \
-	python3 rules/lu_b.py build/gds/gm_core.gds || status=1; \
-	python3 rules/wide_metal.py build/gds/gm_core.gds || status=1; \
+	for gds in $(RULE_GDS); do \
+	  for rule in lu_b wide_metal cover; do \
+	    echo "$$rule on $$gds"; \
+	    python3 rules/$$rule.py $$gds || status=1; \
+	  done; \
+	done; \
 	exit $$status
 
 plots: gds

@@ -1,3 +1,4 @@
+import json
 import os
 from collections import defaultdict
 
@@ -9,6 +10,7 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+DEVICE_AREAS = [((1, 0), (5, 0)), ((128, 0),)]  # MOS gate (Activ and GatPoly), resistor body (PolyRes)
 PITCH = 0.8  # M2 track pitch
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,6 +26,7 @@ class Drawing:
         self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.mirror = pya.DTrans()
         self.reach = defaultdict(list)  # via x positions by track height
+        self.groups = {}  # matched group name to its fingers' names and device areas
 
     # SHAPES
     def box(self, name, x1, y1, x2, y2):
@@ -38,9 +41,37 @@ class Drawing:
     def horizontal(self, name, y, x1, x2, width=0.3):
         self.box(name, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
-    def place(self, pcell, params, x, y, rotation=0):
+    def place(self, pcell, params, x, y, rotation=0, finger=None):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), self.mirror * pya.DTrans(rotation, False, x, y)))
+        trans = self.mirror * pya.DTrans(rotation, False, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        if finger:
+            self.record(finger, cell, trans)
+        return cell
+
+    # MATCHED GROUPS
+    # A finger is (group, name). Its device area is read back from the PCell as drawn, so the record
+    # holds what the GDS holds and not what the script meant.
+    def record(self, finger, cell, trans):
+        group, name = finger
+        area = pya.Region()
+        for layers in DEVICE_AREAS:
+            part = self.cell_region(cell, layers[0])
+            for layer in layers[1:]:
+                part &= self.cell_region(cell, layer)
+            area += part
+        parts = list(area.merged().each())
+        if len(parts) != 1 or not parts[0].is_box():
+            raise ValueError(f"{name}: the {cell.name} PCell has {len(parts)} device areas, not one box")
+        box = area.transformed(trans.to_itype(self.layout.dbu)).bbox().to_dtype(self.layout.dbu)
+        fingers = self.groups.setdefault(group, [])
+        if name in (known for known, _ in fingers):
+            raise ValueError(f"{name} is named twice in group {group}")
+        fingers.append((name, box))
+
+    def cell_region(self, cell, layer):
+        index = self.layout.find_layer(*layer)
+        return pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
 
     def via(self, level, x, y, pad=0.3):
         self.square(METALS[level - 1], x, y, pad)
@@ -72,9 +103,9 @@ class Drawing:
             self.reach[round(y_to, 3)].append(x)
 
     # Channel along x. Source and drain leave upwards, the gate contact below the device.
-    def upright(self, kind, w, l, x, y, nets, above, below, rail):
+    def upright(self, kind, w, l, x, y, nets, above, below, rail, finger=None):
         source, gate, drain = nets
-        self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y)
+        self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y, finger=finger)
         gate_x = x + 0.34 + l / 2
         self.box("GatPoly", gate_x - 0.15, y - 0.49, gate_x + 0.15, y)
         self.square("Cont", gate_x, y - 0.34, 0.16)
@@ -96,9 +127,9 @@ class Drawing:
         return x + l + 0.68
 
     # Channel along y. The source leaves downwards, the drain and a side gate contact upwards.
-    def turned(self, kind, w, l, x, y, nets, above, below):
+    def turned(self, kind, w, l, x, y, nets, above, below, finger=None):
         source, gate, drain = nets
-        self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x + w, y, 1)
+        self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x + w, y, 1, finger=finger)
         gate_y = y + 0.34 + l - 0.15
         self.box("GatPoly", x - 0.53, gate_y - 0.15, x - 0.1, gate_y + 0.15)
         self.square("Cont", x - 0.38, gate_y, 0.16)
@@ -108,14 +139,15 @@ class Drawing:
         self.pin(x + w / 2, y + l + 0.53, above[drain], 0.3)
         return x + w
 
-    def row(self, devices, right, y, gap, above, below=None, rail=None, rotated=False):
+    # fingers, when given, names each device of the row as (group, name), or None for one outside any group
+    def row(self, devices, right, y, gap, above, below=None, rail=None, rotated=False, fingers=None):
         width = sum((w if rotated else l + 0.68) for _, w, l, _ in devices) + gap * (len(devices) - 1)
         x = left = right - width
-        for kind, w, l, nets in devices:
+        for (kind, w, l, nets), finger in zip(devices, fingers or [None] * len(devices), strict=True):
             if rotated:
-                x = self.turned(kind, w, l, x, y, nets, above, below) + gap
+                x = self.turned(kind, w, l, x, y, nets, above, below, finger) + gap
             else:
-                x = self.upright(kind, w, l, x, y, nets, above, below, rail) + gap
+                x = self.upright(kind, w, l, x, y, nets, above, below, rail, finger) + gap
         return left
 
     def tracks(self, nets, extend={}):
@@ -124,10 +156,20 @@ class Drawing:
             self.horizontal("Metal2", y, min(xs) - 0.3, max(xs) + 0.3)
 
     # WRITE
+    # The matched groups go beside the GDS as CELL.groups.json, in um, for the cover check.
     def write(self):
         folder = os.path.join(ROOT, "build", "gds")
         os.makedirs(folder, exist_ok=True)
         self.layout.write(os.path.join(folder, self.top.name + ".gds"))
+        if self.groups:
+            groups = [{"name": group, "fingers": [{"name": name, "box": [round(value, 4) for value in
+                                                                          (box.left, box.bottom, box.right, box.top)]}
+                                                   for name, box in fingers]}
+                      for group, fingers in self.groups.items()]
+            record = {"cell": self.top.name, "unit": "um", "groups": groups}
+            with open(os.path.join(folder, self.top.name + ".groups.json"), "w") as handle:
+                json.dump(record, handle, indent=1)
+                handle.write("\n")
 
 
 def tracks_above(y_top, nets):

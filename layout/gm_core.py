@@ -37,6 +37,11 @@ def half(side, unit, a_x, in_x):
     draw.mirror = pya.DTrans() if side < 0 else pya.DTrans(pya.DTrans.M90)
     draw.reach.clear()
     nmos, pmos = "nmos", "pmos"
+    own = f"X{unit}."  # the unit's instance in the schematic
+    copy_p, copy_n, cascode = ("X3.MPN", "X3.MNP", "X3.MKP") if unit == 1 else ("X3.MPP", "X3.MNN", "X3.MKN")
+
+    def names(group, *devices):
+        return [None if device is None else (f"{group}_{unit}", device) for device in devices]
 
     # TAIL ROW
     above_t = tracks_above(Y_T + 4.68, ["ts", "tail", "nb", "en"])
@@ -51,7 +56,8 @@ def half(side, unit, a_x, in_x):
     dummy = (nmos, 1, 20, ("vss", "vss", "vss"))
     m1 = (nmos, 1, 20, ("tail", "fb", "d1"))
     m2 = (nmos, 1, 20, ("tail", "vref", "gp"))
-    left_i = draw.row([dummy, m1, m2, m2, m1, dummy], RIGHT, Y_I, 1.0, above_i, below_i, rotated=True)
+    left_i = draw.row([dummy, m1, m2, m2, m1, dummy], RIGHT, Y_I, 1.0, above_i, below_i, rotated=True,
+                      fingers=names("input_pair", None, own + "M1a", own + "M2a", own + "M2b", own + "M1b", None))
 
     # LOADS
     above_l = {"d1": Y_L + 4.9, "gp": Y_L + 5.7}
@@ -61,7 +67,8 @@ def half(side, unit, a_x, in_x):
     m3 = (pmos, 4, 3, ("vdd", "d1", "d1"))
     m4 = (pmos, 4, 3, ("vdd", "d1", "gp"))
     left_l = draw.row([dummy, m3, m4, m4, m3, dummy, (pmos, 0.5, 1, ("vdd", "en", "gp"))], RIGHT, Y_L, 0.5,
-                 above_l, below_l, rail_l)
+                 above_l, below_l, rail_l,
+                 fingers=names("loads", None, own + "M3a", own + "M4a", own + "M4b", own + "M3b", None, None))
 
     # PMOS COPIES ON GP
     above_p = tracks_above(Y_P + 16, ["a", "gcas", "out"])
@@ -71,7 +78,9 @@ def half(side, unit, a_x, in_x):
     mpb = (pmos, 16, 4, ("vdd", "gp", "a"))
     mpc = (pmos, 16, 4, ("vdd", "gp", "gcas"))
     mpo = (pmos, 16, 4, ("vdd", "gp", "out"))
-    left_p = draw.row([dummy, mpb, mpc, mpo, mpo, mpc, mpb, dummy], RIGHT, Y_P, 0.5, above_p, below_p, rail_p)
+    left_p = draw.row([dummy, mpb, mpc, mpo, mpo, mpc, mpb, dummy], RIGHT, Y_P, 0.5, above_p, below_p, rail_p,
+                      fingers=names("pmos_copies", None, own + "MPBa", own + "MPCa", copy_p + "a", copy_p + "b",
+                                    own + "MPCb", own + "MPBb", None))
 
     # NMOS COPIES ON GN
     above_n = tracks_above(Y_N + 8, ["gn", "nbd", "dp"])
@@ -82,13 +91,16 @@ def half(side, unit, a_x, in_x):
     mnc = (nmos, 8, 6, ("vss", "gn", "gn"))
     mno = (nmos, 8, 6, ("vss", "gn", "dp"))
     msn = (nmos, 0.5, 1, ("vss", "en_b", "gn"))
-    left_n = draw.row([dummy, mnb, mnc, mno, mno, mnc, mnb, dummy, msn], RIGHT, Y_N, 0.5, above_n, below_n, rail_n)
+    left_n = draw.row([dummy, mnb, mnc, mno, mno, mnc, mnb, dummy, msn], RIGHT, Y_N, 0.5, above_n, below_n, rail_n,
+                      fingers=names("nmos_copies", None, own + "MNBa", own + "MNCa", copy_n + "a", copy_n + "b",
+                                    own + "MNCb", own + "MNBb", None, None))
 
     # CASCODES
     above_k = tracks_above(Y_K + 8.68, ["gcas", "in", "out"])
     cascode_right = RIGHT + 1.9 + 3 * 3 + 2 * 1.0
     draw.row([(nmos, 3, 8, ("nbd", "gcas", "in")), (nmos, 3, 8, ("gn", "gcas", "gcas")),
-         (nmos, 3, 8, ("dp", "gcas", "out"))], cascode_right, Y_K, 1.0, above_k, above_n, rotated=True)
+         (nmos, 3, 8, ("dp", "gcas", "out"))], cascode_right, Y_K, 1.0, above_k, above_n, rotated=True,
+         fingers=names("cascodes", own + "MKB", own + "MX", cascode))
 
     # TRACKS
     column_ts, column_d1, column_vss, column_vdd = -24.4, -26.4, -28.5, -42.5
@@ -173,8 +185,11 @@ half(1, 2, -res_x(7), -res_x(6))
 
 # RESISTOR ROW
 # The chain ends (a and in) are on top, so the current alternates in direction from segment to segment.
+SEGMENTS = {1: "X1.R1", 8: "X1.R2", 5: "X1.R3", 4: "X1.R4", 7: "X2.R1", 2: "X2.R2", 3: "X2.R3", 6: "X2.R4"}
 for position in range(10):
-    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM)
+    finger = ("resistors", SEGMENTS[position]) if position in SEGMENTS else None
+    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM,
+               finger=finger)
 
 links_low = [(1, 8, RES_LOW - 3.3), (7, 2, RES_LOW - 2.5), (3, 6, RES_LOW - 1.7), (5, 4, RES_LOW - 0.9)]
 links_high = [(8, 5, RES_TOP + 0.9), (2, 3, RES_TOP + 0.9)]

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -16,7 +17,11 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+METAL3_FILL = (30, 22)
 
 DBU = 0.001
 GRID = 5  # dbu
@@ -137,6 +142,72 @@ def wide_metal_cases():
     }
 
 
+# COVER
+# Four gates of 4 um x 16 um at a 6 um pitch, A to D from the left, each where Activ and GatPoly cross.
+FINGERS = {"A": 0, "B": 6, "C": 12, "D": 18}
+HEIGHT = 16
+
+
+def gate(left, bottom, right, top):
+    return [(ACTIV, (left - 0.3, bottom, right + 0.3, top)), (GATPOLY, (left, bottom - 0.2, right, top + 0.2))]
+
+
+def finger_box(name):
+    return (FINGERS[name], 0, FINGERS[name] + 4, HEIGHT)
+
+
+def fingers(*names):
+    return [shape for name in names for shape in gate(*finger_box(name))]
+
+
+def group(name, *fingers_named):
+    return (name, [(finger, finger_box(finger)) for finger in fingers_named])
+
+
+ROW = group("row", "A", "B", "C", "D")
+
+
+def cover_cases():
+    bodies = [(POLYRES, (0, 0, 1.4, 48.4)), (POLYRES, (2.4, 0, 3.8, 48.4))]
+    resistors = ("resistors", [("R1", (0, 0, 1.4, 48.4)), ("R2", (2.4, 0, 3.8, 48.4))])
+    return {
+        "cover_none": (fingers("A", "B", "C", "D"), [ROW]),
+        # Metal3 over the whole row and a MIM plate over the lower half of every finger
+        "cover_equal": (fingers("A", "B", "C", "D") + [(METAL3, (-1, -1, 23, 17)), (MIM, (-1, -1, 23, 8))], [ROW]),
+        # a 0.5 um Metal3 strap along finger B only: 0.5/4
+        "cover_one_finger": (fingers("A", "B", "C", "D") + [(METAL3, (7.5, -2, 8, 18))], [ROW]),
+        # a MIM plate whose edge crosses finger A 1.5 um in: 1.5/4
+        "cover_edge": (fingers("A", "B", "C", "D") + [(MIM, (-5, -5, 1.5, 20))], [ROW]),
+        # Metal4 over a quarter of A and three quarters of D, and the other way round
+        "cover_order_ad": (fingers("A", "D") + [(METAL4, (-1, 0, 5, 4)), (METAL4, (17, 0, 23, 12))],
+                           [group("ends", "A", "D")]),
+        "cover_order_da": (fingers("A", "D") + [(METAL4, (-1, 0, 5, 12)), (METAL4, (17, 0, 23, 4))],
+                           [group("ends", "A", "D")]),
+        # TopMetal1 over 0.12 and 0.14 um2 of finger C's 64 um2: 0.19 % and 0.22 % against the 0.2 % tolerance
+        "cover_near_pass": (fingers("A", "B", "C", "D") + [(TOPMETAL1, (12, 0, 16, 0.03))], [ROW]),
+        "cover_near_fail": (fingers("A", "B", "C", "D") + [(TOPMETAL1, (12, 0, 16, 0.035))], [ROW]),
+        # Metal3 over A and Metal4 over B: together equal, each layer not
+        "cover_two_layers": (fingers("A", "B") + [(METAL3, (-1, -1, 5, 17)), (METAL4, (5, -1, 11, 17))],
+                             [group("pair", "A", "B")]),
+        # Metal3 fill over finger A only
+        "cover_fill": (fingers("A", "B") + [(METAL3_FILL, (0, 0, 4, 8))], [group("pair", "A", "B")]),
+        # resistor bodies, a Metal5 strap across both or across one
+        "cover_resistors_equal": (bodies + [(METAL5, (-1, 20, 5, 22))], [resistors]),
+        "cover_resistors_one": (bodies + [(METAL5, (-1, 20, 2, 22))], [resistors]),
+        # one group met, one broken, the other group left out of the list
+        "cover_two_groups": (fingers("A", "B", "C", "D") + [(METAL3, (-1, -1, 11, 17)), (METAL5, (12, 0, 13, 16))],
+                             [group("left", "A", "B"), group("right", "C", "D")]),
+    }
+
+
+def write_groups(folder, name, groups, cell="TOP"):
+    record = {"cell": cell, "unit": "um",
+              "groups": [{"name": group_name, "fingers": [{"name": finger, "box": list(box)} for finger, box in members]}
+                         for group_name, members in groups]}
+    with open(os.path.join(folder, f"{name}.groups.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
 # INPUTS THAT CANNOT BE CHECKED
 def odd_cases():
     return {
@@ -153,6 +224,9 @@ def main():
         write(folder, name, {"TOP": shapes})
     for name, cells in odd_cases().items():
         write(folder, name, cells)
+    for name, (shapes, groups) in cover_cases().items():
+        write(folder, name, {"TOP": shapes})
+        write_groups(folder, name, groups)
 
 
 if __name__ == "__main__":

@@ -139,12 +139,27 @@ class Drawing:
         self.pin(x + w / 2, y + l + 0.53, above[drain], 0.3)
         return x + w
 
-    # fingers, when given, names each device of the row as (group, name), or None for one outside any group
-    def row(self, devices, right, y, gap, above, below=None, rail=None, rotated=False, fingers=None):
+    # Dummy with its channel along y. Gate, source and drain are tied by a Metal1 bar on the gate
+    # contact's side, which runs down to the rail at rail_y.
+    def turned_dummy(self, kind, w, l, x, y, rail_y):
+        self.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x + w, y, 1)
+        gate_y = y + 0.34 + l - 0.15
+        self.box("GatPoly", x - 0.53, gate_y - 0.15, x - 0.1, gate_y + 0.15)
+        self.square("Cont", x - 0.38, gate_y, 0.16)
+        self.box("Metal1", x - 0.51, rail_y, x - 0.25, y + l + 0.61)
+        self.box("Metal1", x - 0.51, y + 0.07, x + 0.1, y + 0.23)
+        self.box("Metal1", x - 0.51, y + l + 0.45, x + 0.1, y + l + 0.61)
+        return x + w
+
+    # fingers, when given, names each device of the row as (group, name), or None for one outside any group.
+    # tie, when given, draws the rotated row's dummies (source, gate and drain on one net) with turned_dummy.
+    def row(self, devices, right, y, gap, above, below=None, rail=None, rotated=False, fingers=None, tie=None):
         width = sum((w if rotated else l + 0.68) for _, w, l, _ in devices) + gap * (len(devices) - 1)
         x = left = right - width
         for (kind, w, l, nets), finger in zip(devices, fingers or [None] * len(devices), strict=True):
-            if rotated:
+            if rotated and tie is not None and len(set(nets)) == 1:
+                x = self.turned_dummy(kind, w, l, x, y, tie) + gap
+            elif rotated:
                 x = self.turned(kind, w, l, x, y, nets, above, below, finger) + gap
             else:
                 x = self.upright(kind, w, l, x, y, nets, above, below, rail, finger) + gap

@@ -3,7 +3,9 @@ BENCHES := func thd thd300 ac wake power pd offset loop bias headroom seq flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
+# drawn cells: their GDS for make rules, their pictures for make plots
 RULE_GDS := build/gds/gm_core.gds
+PLOT_CELLS := gm_core
 COSIM_HEADERS := $(COSIM)_obj_dir
 
 # DATASHEET RUNS
@@ -72,8 +74,9 @@ rules:
 	done; \
 	exit $$status
 
+# doc/CELL_layout.png for every cell in PLOT_CELLS, with its pin names and a scale bar
 plots: gds
-	$(KLAYOUT) -r layout/plot_gm_core.py
+	@for cell in $(PLOT_CELLS); do $(KLAYOUT) -rd cell=$$cell -r layout/plot_layout.py || exit 1; done
 
 signoff: cosim
 	@echo "signoff/pending:"

@@ -171,18 +171,22 @@ class Drawing:
             self.horizontal("Metal2", y, min(xs) - 0.3, max(xs) + 0.3)
 
     # WRITE
-    # The matched groups go beside the GDS as CELL.groups.json, in um, for the cover check.
+    # The matched groups go beside the GDS as CELL.groups.json, in um, for the cover check. A cell
+    # that names no group leaves no list, not an old one, so that the check fails on it.
     def write(self):
         folder = os.path.join(ROOT, "build", "gds")
         os.makedirs(folder, exist_ok=True)
         self.layout.write(os.path.join(folder, self.top.name + ".gds"))
+        groups_path = os.path.join(folder, self.top.name + ".groups.json")
+        if os.path.exists(groups_path):
+            os.remove(groups_path)
         if self.groups:
             groups = [{"name": group, "fingers": [{"name": name, "box": [round(value, 4) for value in
                                                                           (box.left, box.bottom, box.right, box.top)]}
                                                    for name, box in fingers]}
                       for group, fingers in self.groups.items()]
             record = {"cell": self.top.name, "unit": "um", "groups": groups}
-            with open(os.path.join(folder, self.top.name + ".groups.json"), "w") as handle:
+            with open(groups_path, "w") as handle:
                 json.dump(record, handle, indent=1)
                 handle.write("\n")
 

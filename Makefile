@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
 # drawn cells: their GDS for make rules, their pictures for make plots
-RULE_GDS := build/gds/gm_core.gds
-PLOT_CELLS := gm_core
+RULE_GDS := build/gds/gm_core.gds build/gds/bias_tree.gds build/gds/batt_bias.gds
+PLOT_CELLS := gm_core bias_tree batt_bias
 COSIM_HEADERS := $(COSIM)_obj_dir
 
 # signoff takes every core unless given -j: `make JOBS=2` spares a shared machine

@@ -41,7 +41,9 @@ ma = ("nmos", 4, 2, ("vss", "na", "na"))
 devices_1 = [dummy] + [mb] * 13 + [ma] + [mb] * 13 + [dummy]
 width_1 = len(devices_1) * 2.68 + (len(devices_1) - 1) * 0.5
 RIGHT = ROWS_LEFT + width_1
-draw.row(devices_1, RIGHT, Y1, 0.5, above_1, below_1, rail_1)
+widlar = [None] + [("widlar", f"MB{index:02d}") for index in range(1, 14)] + [("widlar", "MA")] + \
+    [("widlar", f"MB{index:02d}") for index in range(14, 27)] + [None]
+draw.row(devices_1, RIGHT, Y1, 0.5, above_1, below_1, rail_1, fingers=widlar)
 
 # NMOS MIRROR, SWITCHES AND CASCODES
 above_2 = tracks_above(Y2 + 8, ["gnq", "nrd", "gpq", "db", "gcasq", "vcm"])
@@ -55,9 +57,11 @@ msw = ("nmos", 0.5, 8, ("db", "en", "gpq"))
 dummy_k = ("nmos", 3, 8, ("vss", "vss", "vss"))
 mxq = ("nmos", 3, 8, ("gnq", "gcasq", "gcasq"))
 mkr = ("nmos", 3, 8, ("nrd", "gcasq", "vcm"))
-left_k = draw.row([dummy_k, mxq, mkr, dummy_k], RIGHT, Y2, 0.5, above_2, below_2, rail_2)
+left_k = draw.row([dummy_k, mxq, mkr, dummy_k], RIGHT, Y2, 0.5, above_2, below_2, rail_2,
+                  fingers=[None, ("cascodes", "MXQ"), ("cascodes", "MKR"), None])
 left_s = draw.row([msnq, msw], left_k - 1.5, Y2, 0.5, above_2, below_2, rail_2)
-left_2 = draw.row([dummy, mng, mnr, mnr, mng, dummy], left_s - 1.5, Y2, 0.5, above_2, below_2, rail_2)
+left_2 = draw.row([dummy, mng, mnr, mnr, mng, dummy], left_s - 1.5, Y2, 0.5, above_2, below_2, rail_2,
+                  fingers=[None] + [("nmos_copies", name) for name in ("MNGa", "MNRa", "MNRb", "MNGb")] + [None])
 
 # PMOS COPIES
 # MPQ, MPG and MPR interdigitated A B C C B A between dummies, MPI and the switch beside them.
@@ -71,12 +75,16 @@ mpr = ("pmos", 16, 4, ("vdd", "gpq", "vref"))
 mpi = ("pmos", 8, 4, ("vdd", "pb", "na"))
 mspq = ("pmos", 0.5, 1, ("vdd", "en", "gpq"))
 left_i = draw.row([mpi, mspq], RIGHT, Y3, 0.5, above_3, below_3, rail_3)
-left_3 = draw.row([dummy, mpq, mpg, mpr, mpr, mpg, mpq, dummy], left_i - 1.5, Y3, 0.5, above_3, below_3, rail_3)
+left_3 = draw.row([dummy, mpq, mpg, mpr, mpr, mpg, mpq, dummy], left_i - 1.5, Y3, 0.5, above_3, below_3, rail_3,
+                  fingers=[None] + [("pmos_copies", name) for name in ("MPQa", "MPGa", "MPRa", "MPRb", "MPGb", "MPQb")] + [None])
 
 # RESISTOR ROW
 # R_b takes positions 1 4 5 8 and R_rep 2 3 6 7, both chains ending on top; 0 and 9 are dummies.
+SEGMENTS = {1: "RB1", 8: "RB2", 5: "RB3", 4: "RB4", 7: "RR1", 2: "RR2", 3: "RR3", 6: "RR4"}
 for position in range(10):
-    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM)
+    finger = ("resistors", SEGMENTS[position]) if position in SEGMENTS else None
+    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM,
+               finger=finger)
 links_low = [(1, 8, RES_LOW - 3.3), (7, 2, RES_LOW - 2.5), (3, 6, RES_LOW - 1.7), (5, 4, RES_LOW - 0.9)]
 links_high = [(8, 5, RES_TOP + 0.9), (2, 3, RES_TOP + 0.9)]
 for first, second, y in links_low:

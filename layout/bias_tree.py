@@ -28,7 +28,8 @@ mn1 = ("nmos", 1, 8, ("vss", "nb", "pb"))
 msn = ("nmos", 0.5, 2, ("vss", "en_b", "nb"))
 mni = ("nmos", 0.5, 8, ("vss", "en", "en_b"))
 left_switch = draw.row([msn, mni], RIGHT_N, Y_N, 1.0, above_n, below_n, rotated=True)
-left_n = draw.row([dummy4, mn0, mn1, dummy8], left_switch - 1.5, Y_N, 1.0, above_n, below_n, rotated=True)
+left_n = draw.row([dummy4, mn0, mn1, dummy8], left_switch - 1.5, Y_N, 1.0, above_n, below_n, rotated=True,
+                  fingers=[None, ("mirror", "MN0"), ("mirror", "MN1"), None])
 
 # PMOS ROW
 above_p = tracks_above(Y_P + 4.68, ["pb", "en_b", "en"])

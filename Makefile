@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
 # drawn cells: their GDS for make rules, their pictures for make plots
-RULE_GDS := build/gds/gm_core.gds build/gds/bias_tree.gds build/gds/batt_bias.gds
-PLOT_CELLS := gm_core bias_tree batt_bias
+RULE_GDS := build/gds/gm_core.gds build/gds/bias_tree.gds build/gds/batt_bias.gds build/gds/lingm.gds
+PLOT_CELLS := gm_core bias_tree batt_bias lingm
 COSIM_HEADERS := $(COSIM)_obj_dir
 
 # signoff takes every core unless given -j: `make JOBS=2` spares a shared machine
@@ -57,7 +57,7 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
 
 # the leaves first, since the macro's top places their GDS
-DRAWN := gm_core bias_tree batt_bias
+DRAWN := gm_core bias_tree batt_bias lingm
 
 gds:
 	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done

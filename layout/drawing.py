@@ -170,6 +170,28 @@ class Drawing:
             xs = self.reach[round(y, 3)] + extend.get(net, [])
             self.horizontal("Metal2", y, min(xs) - 0.3, max(xs) + 0.3)
 
+    # PLACED CELLS
+    # A drawn leaf is read from its own GDS and copied in whole, so that its PCell variants keep
+    # their own cells. Its port labels come back in the placed cell's coordinates.
+    def leaf(self, name, x, y):
+        source = pya.Layout()
+        source.read(os.path.join(ROOT, "build", "gds", name + ".gds"))
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        trans = pya.DTrans(x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        ports = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if info.datatype != 25:
+                continue
+            metal = next(key for key, number in LAYERS.items() if number == (info.layer, 0))
+            for shape in source.cell(name).shapes(index).each():
+                if shape.is_text():
+                    text = shape.text.to_dtype(source.dbu)
+                    ports.setdefault(text.string, []).append((metal, trans * pya.DPoint(text.x, text.y)))
+        return trans * source.cell(name).dbbox(), ports
+
     # WRITE
     # The matched groups go beside the GDS as CELL.groups.json, in um, for the cover check. A cell
     # that names no group leaves no list, not an old one, so that the check fails on it.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause and the fix. All figures are from
-schematic simulations at the corner named.
+Each entry gives what failed, the cause, the fix and the commit that carries
+the fix. Its figures come from the runs made while building that commit, one
+bench at the corner named, on the schematic unless the entry says extracted.
 
 Systematic output offset of -5 mV
 ---------------------------------
@@ -11,7 +12,7 @@ The first unit tied MPC's drain straight to the diode MNC, so MPC ran at
 V_SD = 0.55 V against 0.25 V for MPB. Channel-length modulation made MNB and
 the NMOS output copies carry 6 % more than I_R, which read as -5 mV of offset
 at outp (tt). The diode MX was put between MPC and MNC, which lifts MPC's
-drain to near v(a).
+drain to near v(a). Commit f9328b3.
 
 Gain error of 0.28 dB and THD of -46 dB
 ---------------------------------------
@@ -21,7 +22,7 @@ V_DS = V_GS, and outp swings against it, so the NMOS half of the output
 current lost 3.5 % (tt). The copies MNP and MNN, and MNB in the unit, were given
 cascodes (MKP, MKN, MKB) whose gates sit on MX's gate, so their drains are held
 at gn, the drain voltage of MNC. Gain error fell to 0.13 dB and THD to -58 dB,
-and the DC input current fell from 90 nA to 2 nA.
+and the DC input current fell from 90 nA to 2 nA. Commit f9328b3.
 
 Disabled current of 32 nA at fast
 ---------------------------------
@@ -30,7 +31,7 @@ With en low, the tail NMOS (V_GS = 0, V_DS = 0.4 V) leaked 12 nA per unit at
 ff and 70 C, fed from vdd through M3 and through gp's pull-up and M2. The tail
 got a series switch MST (1u/4u) gated by en, so it leaks through a stack. The
 bias blocks' own series switches and pb sink were lengthened to L = 8 um. The
-macro now draws 12 nA.
+macro now draws 12 nA. Commit f9328b3.
 
 Tail current 25 to 55 % high
 ----------------------------
@@ -39,6 +40,7 @@ A single 4u/4u tail on a 1u/4u diode gave 0.49 to 0.63 uA instead of 0.4 uA,
 because the threshold of sg13_lv_nmos depends on width in weak inversion. The
 tail is now four exact copies of the diode (0.42 to 0.44 uA). The same effect
 set the Widlar ratio to K = 6.5 by simulation rather than by its formula.
+Commit f9328b3.
 
 vcm pin loaded by 70 to 130 nA
 ------------------------------
@@ -46,7 +48,7 @@ vcm pin loaded by 70 to 130 nA
 The replica battery's MNR had its drain at 0.5 V and its diode at 0.2 V, so it
 sank more than MPR sourced and the difference flowed in the vcm pin. The
 replica got its own MX and a cascode on MNR, as in the unit; the pin now moves
-by 0.02 mV.
+by 0.02 mV. Commit f9328b3.
 
 Gain of -0.48 dB at slow MOS with low R
 ---------------------------------------
@@ -55,7 +57,7 @@ At ss, 0.8 V and 0 C with bcs resistors, I_Q is high while V_GS is high too,
 and MX lifted MPC's drain to 0.65 V, leaving MPC 0.15 V of V_SD against 0.21 V
 for MPB. MX and the cascodes were widened from 1.5u/8u to 3u/8u, which lowers
 gcas by about 50 mV. The gain at that crossing is now -0.34 dB. The crossing
-stays in CI as the project's corner slow_lowr.
+stays in CI as the project's corner slow_lowr. Commit 4abedf4.
 
 Gain loss of -0.34 dB at slow_lowr (recorded attempts)
 ------------------------------------------------------
@@ -83,6 +85,7 @@ each on the schematic at slow_lowr:
 
 The 36 dB budget of loop gain at 10 kHz is still not met (26.5 to 30.5 dB),
 because the dominant pole lies at a few kHz; no row depends on it directly.
+Commit 99a7950.
 
 Working parts reported dead by the wake bench
 ---------------------------------------------
@@ -93,6 +96,7 @@ final step only within the gain window of 100 mV, and the offset, which may
 reach 15 mV, moved many samples out of it. The window now spans what a part
 within both the gain and the offset limits can reach, 79.4 to 120.9 mV, which
 still rejects a dead or inverted output; its tests cover both edges.
+Commit 99a7950.
 
 Wiring coupling in the first drawn core
 ---------------------------------------
@@ -101,17 +105,19 @@ The first cut of the layout drew every Metal2 track over the whole row. The
 extraction showed 1.2 fF from fb1 to gp1 on adjacent tracks and 5.4 fF from
 en_b to gn1 over a 60 um track that was needed only at MSN. Each track now
 ends at its last via, fb sits between vref and vss, and the output column was
-moved, so inn to outn fell from 3.8 fF to 1.1 fF.
+moved, so inn to outn fell from 3.8 fF to 1.1 fF. Figures from the
+extraction of commit ea53164, which carries the fix.
 
 core_thd held open on its bias blocks
 -------------------------------------
 
 gm_core's analog configuration first listed bias_tree and batt_bias as cells
 without a layout, and signoff then held core_thd open because those cells had
-no layout yet, although the row asks for exactly those schematics. They are
-not part of the drawn core, so the configuration no longer lists them; the
-core THD deck includes their schematics itself, and signoff notes their
-devices as in no layout.
+no layout yet. The configuration then stopped listing them and the core THD
+deck included their schematics itself (commit ea53164). Once both blocks were
+drawn, the configuration lists them again with their layouts, so core_thd is
+judged on gm_core biased by the extracted bias blocks and no drawn block's
+schematic is simulated (commit e208519).
 
 Bench errors
 ------------
@@ -122,34 +128,39 @@ Bench errors
   the lowest frequency), which showed the error at once.
 - The first bias bench timed vref's settling from both edges of the 1 % band;
   vref never overshoots, so one measure found nothing and voided the run. It
-  now times the last crossing of the deviation from the final value.
+  now times the last crossing of the deviation from the final value (commit
+  f9328b3).
 - The gp_switch_polarity fault patch was cut before a comment beside MSN
   changed, so its context no longer matched and the fault check failed in CI
-  with a rejected hunk. The patch was cut again from the current vi_unit.
+  with a rejected hunk. The patch was cut again from the current vi_unit
+  (commit 63f41b4).
   Once the benches simulated the extracted core, that patch no longer reached
-  any simulation; the circuit faults now live in lingm and bias_tree.
+  any simulation. The circuit faults then moved to lingm and bias_tree, and
+  once bias_tree was drawn nb_switch_polarity patches its drawing as well, with
+  ``make gds`` as its build (commit e208519).
 - The headroom bench probed unit 1 as ``x3.x1.tail``. The extracted gm_core is
   flat, so its inner nets are named ``x1_tail``, and node a1 is now a net of
-  lingm; the probes were renamed.
+  lingm; the probes were renamed (commit a437bca).
 - The model bench's first crossing search took the first sample beyond a
   level rather than a true crossing, so on a waveform that started beyond the
   level it extrapolated far outside the run. Its test of a falling waveform
-  searched upwards showed it; the search now needs a sample on each side.
+  searched upwards showed it; the search now needs a sample on each side
+  (commit 9df08cd).
 - The model bench first passed $ROOT only into its own decks, and ngspice
   stopped on the benches' nested include of the shared sources. It now gives
-  ngspice ROOT in the environment.
+  ngspice ROOT in the environment (commit 7adb55d).
 - A first circuit fault for the model row tied only bias_tree's enable to vdd.
   The model's wake error reached only 16 % at tt, too close to the 15 % limit
   to be caught at every corner, so the fault ties batt_bias's enable high as
-  well (28 % at tt, 33 % at slow).
+  well (28 % at tt, 33 % at slow, commit eb2e945).
 
 Input noise above the plan's budget
 -----------------------------------
 
-The plan budgeted 300 nV/sqrt(Hz) of input noise at 10 kHz. The noise bench
-gives 418 nV/sqrt(Hz) at tt and 385 to 457 over the five corners on the
-extracted core, and the schematic gives the same figures. A breakdown by
-device showed why:
+The plan budgeted 300 nV/sqrt(Hz) of input noise at 10 kHz. In the sign-off
+run of commit 8a830d0 the noise bench gave 418 nV/sqrt(Hz) at tt and 385 to 457
+over the five corners on the extracted core, and the schematic gave the same
+figures. A breakdown by device showed why:
 
 - Six devices feed outp directly: MPB2 and its copy MPP, MPB1 and MPC1, MNC1
   and MNP. The kit's PMOS at 0.25 uA makes 1.3 times the shot noise of its
@@ -159,7 +170,8 @@ device showed why:
   runs at a gm/Id of only 14.7, because its narrow 1u/20u fingers were chosen
   for M2's headroom, so the loads' white noise dominates.
 
-Three attempts were simulated on the schematic, one bench and corner at a time:
+Three attempts were simulated on the schematic, one bench and corner at a time,
+and are recorded in commit b5b966a:
 
 .. list-table:: Noise attempts (schematic runs)
    :header-rows: 1
@@ -194,3 +206,98 @@ None meets the budget at slow, and at 0.8 V the slow corner's floor alone is
 architecture (copies degenerated or in strong inversion) or more supply. The
 circuit is left as built, and the project's row input_noise stays listed as
 unmet with its best figure.
+The three attempts are the row's ``out_of_reach`` records in the project's
+configuration (commit 6173f95).
+
+Plate metal over part of a matched group
+----------------------------------------
+
+In the first drawing of gm_core each unit's Cc lay over half of its PMOS copy
+row, so the MIM and its straps covered MPB's two fingers 0 % and 100 % and the
+output copy's 61 % and 100 %. Single Metal3 columns also crossed one finger of
+M4 (d1) and one of MNB (vss), and the in, out and gcas columns crossed the
+cascodes, which had no dummies. Metal over some fingers of a group shifts their
+V_T only, a copy error that neither LVS nor the extraction sees. Cc now lies
+beside each unit's input pair, every column runs between fingers or over a
+dummy, and the cascode row has a dummy at each end (commit 4916080). The
+project's cover check (``rules/cover.py``, commit 757032b) found spreads up to
+1.0 in 8 groups of the old GDS and finds none on the new one.
+
+While the cascode row was moved, its source landings first failed DRC rule
+M2.d (Metal2 area) with 0.3 um via pads; 0.4 um stacks cleared it before
+commit 4916080.
+
+Sequencer outputs decoded from two state bits
+---------------------------------------------
+
+The first sequencer decoded ``en = (state != IDLE)`` from a two-bit state that
+steps from 01 to 10 when the wake count ends. After synthesis en was an
+inverted NOR of both state flip-flops and ready a NOR of one and the other's
+complement, so a skew between them could pulse en low just as ready rose
+(design review DR16). en and ready are now flip-flops of their own (commit
+2eb7406), and the flow bench checks the routed netlist for it (commit 9cc9372):
+the old RTL through the new flow reads ``outputs_not_from_flops = 2``.
+
+Model loop 1.8 times too fast
+-----------------------------
+
+When the model's loop was first given the unity gain of an ac run of the unit,
+its wake-fitted gate capacitance made the loop cross unity at 865 kHz at tt
+against 497.5 kHz measured. The wake slews gp with MPB off, while at I_Q MPB's
+inversion charge and the output copy's Miller capacitance load gp as well. The
+model's gp capacitance now grows with the battery current, and the loop is
+fixed by F_U, F_P1 and F_P2 from the ac run (commits 6650328 and e18f367). The
+model's bandwidth then agreed with the circuit's within 4 to 8 % at every
+corner.
+
+Battery voltage of 71 mV from equal Widlar fingers
+--------------------------------------------------
+
+To draw MA and MB common-centroid, the single 8u/2u MA and 52u/2u MB were first
+split into 4u/2u fingers, two for MA and thirteen for MB, so K stayed 6.5. V_B
+fell from 100 to 71 mV at tt (bench ``bias``). The wide single MB had run at a
+lower V_T than MA, because this kit's NMOS V_T falls with drawn width, and that
+difference had carried 29 mV of V_B. With equal fingers V_B is
+``n U_T ln(K I_in / I_Q)`` alone. One MA finger at the centre of 26 MB fingers
+gives 101.2 mV at tt, 87.7 mV at slow_lowr and 112.3 mV at fast_lowv, inside the
+85 to 115 mV of the battery_voltage row (commit f89cb5e). V_B now follows U_T
+more closely, so it spreads 25 mV over the five corners against 17 mV before.
+
+Floating dummy resistor in batt_bias
+------------------------------------
+
+The first drawing of batt_bias left the left dummy of its resistor row shorted
+to itself but not to vss, because the tap under the row began 0.9 um right of
+the dummy's tie. LVS drops shorted dummies, so it passed, but the wake bench at
+slow_lowr stopped with a singular matrix on that net. The tap now reaches both
+ties (before commit f89cb5e).
+
+Wake over the 8 us stretch at slow_lowr
+---------------------------------------
+
+With the drawn bias blocks the wake bench reads 8.2 us at slow_lowr on the
+extracted netlists, above the 8 us of the stretch row wake_fast, where it read
+7.5 us before. V_B is 3 mV lower there (87.7 against 90.8 mV), which slows the
+slew of the unit at the higher input, and the larger MB makes vref settle
+0.2 us later. Three attempts were made with the bias blocks from their schematics
+(``--schematic``), against 7.80 us for the design as drawn:
+
+- MA and MB in 2u/2u fingers, 22 MB fingers: 7.71 us, with V_B unchanged;
+- MPI widened from 8u to 12u with 17 MB fingers, so the Widlar's input current
+  and its larger ratio charge na sooner: 7.81 us, and vref settled later;
+- more MB fingers, from the bias runs with 22, 24 and 26 of them: V_B gains
+  only 0.75 mV a finger at slow_lowr, and fast_lowv, which gains 1 mV a
+  finger, reaches the 115 mV limit of battery_voltage at about 29 fingers.
+
+None recovers 0.2 us, so the stretch row stays unmet at slow_lowr. The wake
+assist of the architecture (gp and gn precharged from gpq and gnq until vref is
+up) was not built. No other row depends on it.
+
+Wake bench against a stale sequencer library
+--------------------------------------------
+
+After the sequencer's count shrank to 8 bits, a wake run made without
+rebuilding its library stopped with d_cosim's warning "mismatched
+XSPICE/co-simulator input counts: 12/14" and no figure. The library is a make
+target that depends on both sequencer sources (``make cosim``), and ``make
+test`` builds it before the sign-off.

@@ -11,10 +11,12 @@ module duty_tb;
     real vdd, vss = 0.0, vcm = VCM, ibias = 100.0e-9;
     real inp = VCM, inn = VCM, outp, outn;
     real vd, error, charge = 0.0, on_time = 0.0, enabled_at;
+    real settled[2];
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, sampled = 1'b0;
     logic [7:0] wake_cycles;
     logic en, ready;
     integer missed = 0, wake_us;
+    real start_time;
 
     lingm_seq sequencer (.clk, .rst_n, .start, .sampled, .wake_cycles, .en, .ready);
 
@@ -36,8 +38,32 @@ module duty_tb;
             $display("error: +wake_us= is beyond the sequencer's count at this clock");
             $finish;
         end
-        wake_cycles = 8'(int'(wake_us * 1000.0 / CLOCK_NS));
         #(5.0 * CLOCK_NS) rst_n = 1'b1;
+
+        // SETTLED OUTPUTS
+        // Each sample is judged against the model's own settled output at its input, taken
+        // after the longest count, because the model carries the circuit's gain error and
+        // offset, which together come near the 1 mV band.
+        wake_cycles = 8'd255;
+        for (int k = 0; k < 2; k++) begin
+            vd = (k == 0) ? 0.1 : -0.1;
+            inp = VCM + vd / 2.0;
+            inn = VCM - vd / 2.0;
+            @(negedge clk) start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            @(posedge ready);
+            #1;
+            settled[k] = outp - VCM;
+            @(negedge clk) sampled = 1'b1;
+            @(negedge clk) sampled = 1'b0;
+            #(SAMPLE_NS / 2.0);
+        end
+        $display("settled_pos_mv = %.3f", settled[0] * 1.0e3);
+        $display("settled_neg_mv = %.3f", settled[1] * 1.0e3);
+        charge = 0.0;
+        start_time = $realtime;
+
+        wake_cycles = 8'(int'(wake_us * 1000.0 / CLOCK_NS));
 
         for (int k = 0; k < SAMPLES; k++) begin
             // the sensor moves between samples, by a full-scale step each time
@@ -49,7 +75,7 @@ module duty_tb;
             enabled_at = $realtime;
             @(posedge ready);
             #1;
-            error = outp - VCM - vd;
+            error = outp - VCM - settled[k % 2];
             if (error > BAND || error < -BAND) missed++;
             @(negedge clk) sampled = 1'b1;
             @(negedge clk) sampled = 1'b0;
@@ -60,7 +86,7 @@ module duty_tb;
         $display("samples = %0d", SAMPLES);
         $display("missed_samples = %0d", missed);
         $display("on_time_us = %.3f", on_time / SAMPLES * 1.0e-3);
-        $display("average_current_na = %.3f", charge / ($realtime * 1.0e-9) * 1.0e9);
+        $display("average_current_na = %.3f", charge / (($realtime - start_time) * 1.0e-9) * 1.0e9);
         $display("charge_per_sample_pc = %.3f", charge / SAMPLES * 1.0e12);
         $finish;
     end

@@ -301,3 +301,14 @@ rebuilding its library stopped with d_cosim's warning "mismatched
 XSPICE/co-simulator input counts: 12/14" and no figure. The library is a make
 target that depends on both sequencer sources (``make cosim``), and ``make
 test`` builds it before the sign-off.
+
+Duty cycle judged against the ideal step
+----------------------------------------
+
+Once the model carried the circuit's gain error and offset, ``make
+duty-cycle`` reported 500 of 1000 samples missed with a 10 us wake and none
+with a 6 us wake. It judged each sample against the ideal ±100 mV within 1 mV,
+while the model settles at 98.8 and -99.2 mV at tt, so every positive sample
+missed once settled, and at 6 us the wake's overshoot happened to pass through
+the band. The bench now takes the model's own settled outputs after the
+longest count and judges each sample against them (commit 7e0ef2a).

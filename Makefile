@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/lingm_seq_cosim
 # drawn cells: their GDS for make rules, their pictures for make plots
 RULE_GDS := build/gds/gm_core.gds build/gds/bias_tree.gds build/gds/batt_bias.gds build/gds/lingm.gds
-PLOT_CELLS := gm_core bias_tree batt_bias lingm
+PLOT_CELLS := gm_core lingm
 COSIM_HEADERS := $(COSIM)_obj_dir
 
 # signoff takes every core unless given -j: `make JOBS=2` spares a shared machine

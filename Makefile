@@ -23,7 +23,7 @@ AMPLITUDES := 0.0125,0.025,0.05,0.075,0.1,0.125
 # optional table of the model's THD against amplitude, drawn beside the transistors'
 THD_MODEL :=
 
-.PHONY: all test unit model-check seq flow gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves cm-window rejection pd-split clean
+.PHONY: all test unit model-check seq flow gds cosim rules plots signoff offset-sweep model-params spectra duty-cycle curves cm-window rejection input pd-split clean
 .DELETE_ON_ERROR:
 
 # every bench runs even when one fails, and the last line sums up the rows at tt
@@ -130,6 +130,10 @@ cm-window: gds
 rejection: gds
 	$(SIM) rejection --corner tt,slow,fast --out $(CURVES)/rejection
 	$(SIM) rejection --corner tt,slow,fast --samples 30 --out $(CURVES)/rejection_mismatch
+
+# current and admittance at inp, at tt, slow and fast
+input: gds
+	$(SIM) input --corner tt,slow,fast --out $(CURVES)/input
 
 # disabled current of each block at the fast corner
 pd-split: gds

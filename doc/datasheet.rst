@@ -7,16 +7,17 @@ R = 200 kOhm, and complementary output mirrors subtract their battery currents,
 so each output carries ``i(outp) = -i(outn) = (v(inp) - v(inn))/R`` with the
 quiescent and common-mode currents cancelled. Into a load R_L = R the voltage
 gain is 1. The macro runs from 0.8 to 0.9 V on about 5 uW and is enabled by
-firmware, through the sequencer ``lingm_seq``, before each sample.
+firmware, through the sequencer ``lingm_seq``, before each sample. It is
+delivered as one drawn macro of 165.25 um x 176.02 um with its LEF abstract.
 
 Unless a line says otherwise, every figure below comes from the sign-off run
-made by ``.ci/run`` on a clean clone of commit 8a830d0 (2026-12-25, 186 s with
-installs). Its transistor figures simulate gm_core as extracted from its
-drawing (capacitance only) with bias_tree and batt_bias from their schematics,
-and are marked extracted. Figures marked model come from the real-number model,
-and figures marked schematic from the bias blocks alone. Figures from make
-targets outside CI name their target; each was run on a clone of the same
-commit after its CI run.
+named in the README (``bash .ci/run`` on a clean clone of commit 27e2aaf).
+Figures marked extracted simulate gm_core, bias_tree and batt_bias as extracted
+from their drawings (capacitance only), joined by the schematic top; figures
+marked macro simulate the whole drawn lingm, top wiring included; figures
+marked model come from the real-number model. Figures from make targets outside
+CI name their target and the commit they ran on. Commits 601ebc2 and 8c677a9
+carry the same circuits, layouts and benches as the sign-off run.
 
 Ports
 -----
@@ -28,32 +29,45 @@ Ports
      - direction
      - domain
      - function
-   * - vdd, vss
+     - pin
+   * - vdd
      - supply
      - vdd
      - 0.8 to 0.9 V
+     - Metal2, the ring along the left edge
+   * - vss
+     - supply
+     - vdd
+     - ground, substrate tie ring
+     - Metal1, left edge at y = 2.5 um
    * - inp, inn
      - in
      - vdd
      - differential input around vcm, 200 mVpp full scale
+     - Metal3, top edge at x = 79.55 and 84.35 um
    * - vcm
      - in
      - vdd
      - input common-mode reference; carries only the replica's mismatch current
+     - Metal4, right edge at y = 67.31 um
    * - ibias
      - in
      - vdd
-     - 100 nA reference, sunk
+     - 100 nA reference, sunk, also while disabled
+     - Metal3, bottom edge at x = 10.40 um
    * - en
      - in
      - vdig
      - enable, high; driven by ``lingm_seq`` through a buffer on vdig
+     - Metal4, right edge at y = 69.71 um
    * - outp, outn
      - out
      - vdd
      - currents ``±(v(inp) - v(inn))/R``
+     - Metal4, top edge at x = 89.95 and 73.95 um
 
-The sequencer ``rtl/lingm_seq.sv`` runs on vdig at up to 50 MHz.
+Positions are pin centres from the macro's lower left corner, as in the LEF.
+The sequencer ``rtl/lingm_seq.sv`` runs on vdig from the always-on clock.
 
 .. list-table::
    :header-rows: 1
@@ -63,25 +77,25 @@ The sequencer ``rtl/lingm_seq.sv`` runs on vdig at up to 50 MHz.
      - function
    * - clk
      - in
-     - clock, up to 50 MHz
+     - always-on clock, 32.768 kHz to 8 MHz
    * - rst_n
      - in
      - asynchronous reset, low
    * - start
      - in
-     - sample request; taken at a rising edge while idle, where it raises en
-   * - wake_cycles[9:0]
+     - sample request, held across one rising edge while idle, where it raises en
+   * - wake_cycles[7:0]
      - in
      - clock cycles from en to ready (0 counts as 1)
    * - sampled
      - in
-     - sample taken; en and ready fall at the next rising edge
+     - sample taken, or wake abandoned; en and ready fall at the next rising edge
    * - en
      - out
-     - enable of lingm
+     - enable of lingm, a flip-flop output
    * - ready
      - out
-     - lingm has settled for the programmed count
+     - lingm has been enabled for the programmed count, a flip-flop output
 
 Operating conditions
 --------------------
@@ -109,11 +123,16 @@ Operating conditions
      - 27
      - 70
      - C
-   * - vcm (THD and gain within limits at tt, slow and fast)
-     - 0.27
+   * - vcm pin
+     -
      - 0.50
-     - 0.58
+     -
      - V
+   * - inputs' common mode against the vcm pin, THD ≤ -36 dB at every corner
+     - -200
+     - 0
+     - +37
+     - mV
    * - differential input
      -
      - 200
@@ -134,6 +153,11 @@ Operating conditions
      - 10
      -
      - kOhm
+   * - clock of lingm_seq
+     - 0.032768
+     -
+     - 8
+     - MHz
 
 The corners are tt (0.85 V, 27 C), slow (ss, 0.8 V, 0 C, wcs resistors and
 capacitors) and fast (ff, 0.9 V, 70 C, bcs), and the project's own crossings
@@ -156,57 +180,64 @@ Min and max are taken over the five corners where a row holds at every corner.
      - source
    * - gain, transient, 200 mVpp at 10 kHz
      - ±0.5
-     - -0.154
+     - -0.153
      - -0.086
      - -0.086
      - dB
      - extracted
    * - gain over 30 mismatch samples, slow and slow_lowr
      - ±0.5
-     - -0.367
+     - -0.292
      -
-     - 0.073
+     - 0.111
      - dB
      - extracted
    * - gain, ac at 1 kHz
      - ±0.5
-     - -0.138
+     - -0.136
      - -0.075
      - -0.075
      - dB
      - extracted
    * - THD at 200 mVpp, 10 kHz
      - ≤ -36
-     - -57.0
-     - -57.0
-     - -54.6
+     - -57.1
+     - -57.1
+     - -54.8
      - dB
      - extracted
+   * - THD at 200 mVpp, 10 kHz, tt, slow and fast
+     - ≤ -36
+     - -57.1
+     - -57.1
+     - -56.2
+     - dB
+     - macro
    * - THD at 300 mVpp, 10 kHz (stretch)
      - ≤ -40
-     - -49.0
-     - -49.0
-     - -46.4
+     - -49.3
+     - -49.3
+     - -45.3
      - dB
      - extracted
    * - -3 dB bandwidth
      - ≥ 250
-     - 437
-     - 630
-     - 772
+     - 456
+     - 635
+     - 752
      - kHz
      - extracted
    * - settling from en to 1 %, vd = ±100 mV
      - ≤ 25 (8 stretch)
-     - 5.02
-     - 6.07
-     - 7.53
+     - 4.92
+     - 6.22
+     - 8.21
      - us
      - extracted, sequencer in d_cosim
    * - enabled power, 100 nA reference included
      - ≤ 8
      -
-     - 5.13
+     - 5.16
      -
      - uW
      - extracted
@@ -214,63 +245,165 @@ Min and max are taken over the five corners where a row holds at every corner.
      - ≤ 20
      -
      -
-     - 15.0
+     - 14.9
      - nA
      - extracted
    * - input offset, mean ± 3 sigma of 30 samples at tt
      - ±15
-     - -8.70
+     - -10.05
      -
-     - 8.81
+     - 8.17
      - mV
      - extracted
    * - phase margin of each unit's loop, 0.2 and 1 pF
      - ≥ 45
-     - 57.6
-     - 64.8
-     - 73.6
+     - 57.8
+     - 64.6
+     - 73.2
      - deg
      - extracted
    * - battery voltage V_B
      - 85 to 115
-     - 90.8
-     - 100.3
-     - 107.3
+     - 87.7
+     - 101.2
+     - 112.3
      - mV
-     - schematic
+     - extracted
+   * - tail current of each unit, tt, slow and fast
+     - 0.34 to 0.46
+     - 0.377
+     - 0.393
+     - 0.404
+     - uA
+     - extracted bias_tree
    * - input noise density at 10 kHz
      - ≤ 300 (budget, unmet)
-     - 385
-     - 418
-     - 457
+     - 382
+     - 419
+     - 462
      - nV/sqrt(Hz)
      - extracted
-   * - model's wake time against the circuit's
-     - ≤ 15
-     - 2.12
-     - 2.25
-     - 9.52
+   * - model against circuit: wake, bandwidth, output at ±300 mV
+     - ≤ 15 each
+     - 0.57
+     - 2.00, 7.12, 0.57
+     - 7.74
      - %
      - model and extracted
-   * - sequencer flow: violations; slack at slow, fast
+   * - sequencer flow at 8 MHz: violations; slack at slow, fast
      - 0; ≥ 0
      -
-     - 0; 0.420, 0.179
+     - 0; 0.434, 0.183
      -
      - ns
      - OpenROAD flow
 
-The sequencer's self-checking bench and its reset test gave no failure and no
-unknown output. gm_core's own configuration passed DRC, LVS and its core THD
-(-57.0, -56.5 and -55.7 dB at tt, slow and fast) in the same run.
+The sequencer's self-checking bench, its reset test and the same bench on the
+routed netlist gave no failure and no unknown output, and en and ready are
+each driven by a flip-flop in the routed netlist. The stretch wake of 8 us is
+missed at slow_lowr only.
+
+Enable sequence
+---------------
+
+``lingm_seq`` raises en at the first rising edge at which start is high, and
+ready after ``wake_cycles`` further edges. The output may be sampled once ready
+is high. A pulse on sampled drops en and ready at the next edge; the same pulse
+during the wake abandons it, and ready never rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - one count
+     - count for 10 us
+     - count for 25 us
+     - longest wait (count 255)
+   * - 8 MHz
+     - 125 ns
+     - 80
+     - 200
+     - 31.9 us
+   * - 4 MHz
+     - 250 ns
+     - 40
+     - 100
+     - 63.8 us
+   * - 1 MHz
+     - 1 us
+     - 10
+     - 25
+     - 255 us
+   * - 32.768 kHz
+     - 30.5 us
+     - 1
+     - 1
+     - 7.8 ms
+
+The circuit settles within 8.21 us of en at every nominal corner (slow_lowr the
+longest). Thirty mismatch samples at slow_lowr settled within the time given
+in the Wake section below, so a wait of 10 us is the least we recommend, and
+25 us covers the specification's settle limit. At 32.768 kHz a count of 1
+already waits 30.5 us. The wake bench programs 200 counts at 8 MHz.
+
+Integration
+-----------
+
+- **Output load.** Each output drives a current. The gain is R_L/R, so R_L
+  must be the kit's rhigh in R's geometry (four segments of 1.4 um x 48.4 um,
+  200 kOhm at tt) returned to vcm, drawn beside the macro in the same
+  direction; its own spread against R then cancels. Every figure above holds
+  with 0.2 to 1 pF on each output.
+- **Inputs.** The input current is a few nA, and the admittance at inp is
+  what the loop leaves of 1/R once the battery NMOS sinks the resistor's
+  current. From ``make input`` on commit 8c677a9 (extracted):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - current at vd = 0, +100, -100 mV (nA)
+       - capacitance at 10 / 100 kHz (fF)
+       - conductance at 10 / 100 kHz (nS)
+     * - tt
+       - 3.39, 2.09, 3.62
+       - 701 / 681
+       - -15 / 65
+     * - slow
+       - 1.34, 1.09, 0.45
+       - 567 / 555
+       - 6 / 63
+     * - fast
+       - 5.89, 5.37, 5.92
+       - 920 / 873
+       - -5 / 129
+
+- **Enable.** en swings at vdig (1.08 to 1.32 V) and is taken by an inverter
+  and by switches on vdd; an en above vdd only holds the PMOS switches harder
+  off, so no level shifter is needed. Power vdd up before en rises. en reaches
+  gates only, so with vdd at 0 V and en high no junction conducts and the
+  oxide sees at most 1.32 V; the macro has not been simulated in that state.
+- **Reference while disabled.** The ibias pin sinks the 100 nA reference
+  while lingm is disabled, through the feedback resistor and the nb switch, at
+  5.2 mV (bench ``pd`` at fast, extracted). The specification's disabled
+  current leaves it out, so the integrator gates the reference with en. No
+  series switch opens the pin, because the charge that an open pin gathers at
+  the reference's compliance would land on nb at wake and run the tails at
+  many times their current.
+- **Decoupling.** vdd carries about 6 uA with no fast edges beside the wake.
+  The macro holds no decoupling capacitor of its own; the benches feed vdd
+  from an ideal source, so the integrator's supply network must keep the vdd
+  ripple small against the PSRR below.
+- **Pins and abstract.** All nine pins lie on metal at the macro's edge, and
+  the LEF obstructs Metal1 to TopMetal1 over the whole area.
 
 Noise
 -----
 
 The input-referred density from .noise on the whole circuit, with R_L and the
-10 kOhm sources included, is:
+10 kOhm sources included (bench ``noise``, extracted):
 
-.. list-table:: Input noise density (bench ``noise``, extracted)
+.. list-table:: Input noise density (nV/sqrt(Hz))
    :header-rows: 1
 
    * - corner
@@ -278,42 +411,42 @@ The input-referred density from .noise on the whole circuit, with R_L and the
      - 10 kHz
      - 10 kHz, outp - outn
    * - tt
-     - 758
-     - 418
+     - 759
+     - 419
      - 391
    * - slow
-     - 789
-     - 440
-     - 404
+     - 781
+     - 437
+     - 401
    * - fast
-     - 744
-     - 410
-     - 392
+     - 752
+     - 414
+     - 394
    * - slow_lowr
-     - 728
-     - 385
-     - 360
+     - 722
+     - 382
+     - 358
    * - fast_lowv
-     - 793
-     - 457
-     - 428
+     - 803
+     - 462
+     - 432
 
-The figures are in nV/sqrt(Hz). R_L adds 58 nV/sqrt(Hz) at tt. The plan's
-budget of 300 nV/sqrt(Hz) is not met. The output copies and resistors alone
-make about 260 nV/sqrt(Hz) at tt and 300 at slow, so only another architecture
-or more supply would reach it (see the failure notes). The bench also checks
-that the kit's rhigh makes thermal noise: the R_L string's noise is 0.993 to
-0.995 of ``sqrt(4kT R_L)``.
+R_L adds 58 nV/sqrt(Hz) at tt. The plan's budget of 300 nV/sqrt(Hz) is not
+met. The output copies and resistors alone make about 260 nV/sqrt(Hz) at tt and
+300 at slow, so only another architecture or more supply would reach it (see
+the failure notes). The bench also checks that the kit's rhigh makes thermal
+noise: the R_L string's noise is 0.992 to 0.995 of ``sqrt(4kT R_L)``.
 
 Supply and common-mode rejection
 --------------------------------
 
-From ``make rejection`` (bench ``rejection``, extracted, ac), the ratio of the
-differential gain to the gain from vdd (PSRR) or from both inputs together
-(CMRR), at 1 kHz, 10 kHz and 100 kHz. The differential ratios of a perfectly
-matched drawing are over 100 dB, so the lowest of 30 mismatch samples is given.
+From ``make rejection`` on commit 601ebc2 (bench ``rejection``, extracted, ac),
+the ratio of the differential gain to the gain from vdd (PSRR) or from both
+inputs together (CMRR), at 1 kHz, 10 kHz and 100 kHz. The differential ratios
+of a perfectly matched drawing are over 100 dB, so the lowest of 30 mismatch
+samples is given in every column.
 
-.. list-table:: Rejection in dB at 1 / 10 / 100 kHz
+.. list-table:: Rejection in dB at 1 / 10 / 100 kHz, lowest of 30 samples
    :header-rows: 1
 
    * - corner
@@ -322,20 +455,20 @@ matched drawing are over 100 dB, so the lowest of 30 mismatch samples is given.
      - CMRR, outp
      - CMRR, outp - outn
    * - tt
-     - 56.2 / 56.1 / 48.7
-     - 58.3 / 58.3 / 54.6
-     - 28.7 / 28.5 / 20.8
-     - 27.4 / 27.4 / 27.4
+     - 57.5 / 57.4 / 47.0
+     - 59.4 / 59.3 / 54.6
+     - 31.4 / 31.0 / 20.8
+     - 29.4 / 29.4 / 29.3
    * - slow
-     - 51.5 / 51.4 / 45.0
-     - 54.3 / 54.2 / 52.6
-     - 26.4 / 26.3 / 19.9
-     - 26.6 / 26.6 / 26.6
+     - 55.5 / 55.3 / 43.8
+     - 55.6 / 55.6 / 52.5
+     - 28.6 / 28.4 / 20.2
+     - 28.3 / 28.3 / 28.3
    * - fast
-     - 56.1 / 56.1 / 50.5
-     - 60.6 / 60.5 / 57.0
-     - 30.2 / 30.0 / 21.4
-     - 28.5 / 28.5 / 28.6
+     - 56.4 / 56.4 / 49.1
+     - 61.5 / 61.4 / 57.1
+     - 32.6 / 32.2 / 21.5
+     - 30.6 / 30.6 / 30.6
 
 The common-mode rejection is low because a common-mode input moves both
 battery currents together and the copies cancel it only to their matching.
@@ -345,35 +478,53 @@ common mode is vcm.
 Input common-mode window
 ------------------------
 
-From ``make vcm-window`` (bench ``thd_sweep``, the THD deck at 200 mVpp and
-10 kHz over vcm in 20 mV steps, extracted, edges interpolated):
+The battery holds only V_B (about 100 mV) above each input, so the inputs'
+common mode must stay near the vcm pin. ``make cm-window`` on commit 601ebc2
+sweeps the common mode of both inputs with the vcm pin held at 0.50 V, at
+200 mVpp and 10 kHz (bench ``thd_sweep``, extracted, 18 points from -200 to
++60 mV, edges interpolated). The window within 3 dB is taken against the THD
+with the inputs at the pin.
 
-.. list-table::
+.. list-table:: Inputs' common mode against the vcm pin (mV)
    :header-rows: 1
 
    * - corner
-     - THD ≤ -36 dB (V)
-     - THD and gain within ±0.5 dB (V)
+     - THD at the pin (dB)
+     - THD ≤ -36 dB
+     - THD within 3 dB
    * - tt
-     - 0.239 to 0.674
-     - 0.239 to 0.649
+     - -57.1
+     - below -200 to +50
+     - below -200 to +16
    * - slow
-     - 0.266 to 0.644
-     - 0.266 to 0.579
+     - -56.2
+     - below -200 to +47
+     - below -200 to +16
    * - fast
-     - 0.270 to 0.706
-     - 0.270 to 0.706
+     - -56.5
+     - below -200 to +52
+     - below -200 to +16
+   * - slow_lowr
+     - -55.6
+     - below -200 to +37
+     - -126 to +11
+   * - fast_lowv
+     - -54.8
+     - below -200 to above +60
+     - -128 to +27
 
-vcm may therefore lie between 0.27 and 0.58 V. Every bench holds it at 0.50 V.
+Above the pin the upper battery reaches cut-off at each peak, so the window
+closes fast: at every corner the inputs may sit from 200 mV below the pin to
+37 mV above it. Below the pin the window is set by MKB's headroom and is wide.
 
 Wake
 ----
 
-After en rises, bias_tree brings up the tails within about 0.6 us and batt_bias
-raises vref 0.6 to 1.6 us after en (the model's T_REF over the corners), and
-each unit then slews its battery gate. The unit whose input lies
-lower carries the larger battery current and wakes first, so outp first swings
-past its final value before the second unit catches up.
+After en rises, bias_tree brings up the tails and batt_bias raises vref 0.3 to
+1.9 us after en (the model's T_REF over the corners), and each unit then slews
+its battery gate. The unit whose input lies lower carries the larger battery
+current and wakes first, so outp first swings past its final value before the
+second unit catches up.
 
 .. list-table:: Wake at vd = ±100 mV (bench ``wake``, extracted, sequencer through d_cosim)
    :header-rows: 1
@@ -382,42 +533,43 @@ past its final value before the second unit catches up.
      - settling (us)
      - overshoot (%)
    * - tt
-     - 6.07
-     - 52.5
+     - 6.22
+     - 53.4
    * - slow
-     - 7.10
-     - 56.9
+     - 7.72
+     - 53.2
    * - fast
-     - 5.74
-     - 40.0
+     - 5.58
+     - 44.8
    * - slow_lowr
-     - 7.53
-     - 42.2
+     - 8.21
+     - 39.3
    * - fast_lowv
-     - 5.02
-     - 55.1
+     - 4.92
+     - 60.2
 
 The overshoot is a share of the final 100 mV step. The output must not be
-sampled before ready. At 50 MHz a wake count of 400 (8 us) covers every nominal
-corner with 0.47 us to spare, but 30 mismatch samples at slow_lowr settled in
-6.67 to 8.46 us (design note, "Wake"), so a count of 500 (10 us) is the least
-we recommend. The wake bench's count of 1000 leaves 12.5 us. The
-10-bit count reaches 20.46 us at 50 MHz, so waiting for the full 25 us settle
-limit needs a clock of 40 MHz or less.
+sampled before ready. Thirty mismatch samples at slow_lowr (``signoff sim
+signoff/lingm.toml wake --corner slow_lowr --samples 30`` on commit 8c677a9,
+extracted) all settled, in 7.58 to 8.96 us, with an overshoot of 37 to 45 %;
+23 of them exceed the 8 us of the stretch.
 
 Disabled current
 ----------------
 
-From ``make pd-split`` at fast (0.9 V, 70 C), with each block's vdd through its
-own source: bias_tree 4.59 nA, batt_bias 2.70 nA and gm_core 7.71 nA, 15.0 nA
-in all. The bench reference is not included.
+From ``make pd-split`` on commit 601ebc2 at fast (0.9 V, 70 C), with each
+block's vdd through its own source: bias_tree 4.57 nA, batt_bias 2.66 nA and
+gm_core 7.71 nA, 14.9 nA in all. The bench reference is not included; the
+ibias pin sinks it as described under Integration.
 
 Duty cycle
 ----------
 
-From ``make duty-cycle``: 1000 samples at 1 kHz on the sequencer and the model
-at tt, each sample a full-scale step from the last (vd alternating between +100
-and -100 mV), the sequencer at 50 MHz.
+From ``make duty-cycle`` with the bench of commit 7e0ef2a and the model's
+parameters at tt from commit 601ebc2: 1000 samples at 1 kHz on the sequencer
+at 8 MHz and the model, each sample a full-scale step from the last (vd
+alternating between +100 and -100 mV), judged against the model's own settled
+outputs (98.8 and -99.2 mV) within 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -428,71 +580,102 @@ and -100 mV), the sequencer at 50 MHz.
      - charge a sample (pC)
    * - 10 us
      - 0
-     - 58.3
-     - 58.3
+     - 58.7
+     - 58.7
    * - 7 us
      - 0
-     - 40.5
-     - 40.5
+     - 40.8
+     - 40.8
    * - 6 us
-     - 500
-     - 34.5
-     - 34.5
+     - 1000
+     - 34.8
+     - 34.8
 
-At 6 us every sample after a rising step is read before the output has settled,
-since the model wakes in 6.13 us at vd = +100 mV. The charge scales with the
-time enabled at about 5.9 uA.
+At 6 us every sample is read before the output has settled, since the model
+wakes in 6.1 to 6.3 us at tt. Each sample is enabled for its count plus one
+clock, and the charge scales with that time at about 5.8 uA.
 
-Area
-----
+Sequencer
+---------
 
-gm_core is drawn as 147.3 um x 95.6 um (14085 um2). bias_tree and batt_bias are
-not drawn yet. The sequencer synthesises to 88 cells (1332 um2), placed and
-routed in the flow's 150 um x 150 um die.
+The stock OpenROAD flow on ihp-sg13g2 takes ``lingm_seq`` to 84 cells
+(1214 um2, run of ``signoff sim signoff/lingm.toml flow`` on commit 63089eb,
+the same RTL), with no routing violation and a worst slack of 0.434 ns at slow
+and 0.183 ns at fast at 8 MHz with a 5 % derate (hold in both; setup slack is
+about 99 ns). The flow's power estimate at 8 MHz with an input activity of 0.1
+is 12.2 uW at fast, most of it the flip-flops' clock pins, so an always-on
+clock well below 8 MHz costs the integrator less than lingm itself.
+
+Area and views
+--------------
+
+The macro is 165.25 um x 176.02 um (29087 um2, signoff's lvs figure). Its
+leaves are gm_core (147.3 um x 98.2 um, 14466 um2), batt_bias (129.3 um x
+59.8 um, 7730 um2) and bias_tree (20.0 um x 50.5 um, 1010 um2). The delivered
+views are the SPICE netlists (cells/), the GDS and the LEF abstract (built by
+``make gds`` into build/gds and build/lef), the real-number model
+(model/lingm_model.sv) and this datasheet.
+
+.. image:: lingm_layout.png
+   :width: 600
 
 Real-number model
 -----------------
 
 ``model/lingm_model.sv`` has lingm's ports, with outp and outn given as
-voltages into the specified load. It models gm = 1/R, the dominant pole of each
-unit's loop, clipping at node a and at the outputs, the one-sided battery
-cut-off and the low-side limit, offset, and the wake of each unit on its own.
-Its parameters come from block simulations at each corner (design note,
-"Real-number model"), and its testbench with known answers passes in Icarus
-Verilog and in Verilator (``make model-check``).
+voltages into the specified load. It models gm = 1/R, each unit's loop with
+its dominant pole, unity gain and second pole, the outputs on the copies'
+saturation knees, node a's saturation, the one-sided battery cut-off and the
+low-side limit, offset, and the wake of each unit on its own. Its parameters
+come from block simulations at each corner (design note, "Real-number model"),
+and its testbench with known answers passes in Icarus Verilog and in Verilator
+(``make model-check``).
 
-.. list-table:: Model wake against the circuit (bench ``model``)
+.. list-table:: Model against the circuit (bench ``model``)
    :header-rows: 1
 
    * - corner
-     - model, +100 / -100 mV (us)
-     - circuit, +100 / -100 mV (us)
-     - error (%)
+     - wake, model / circuit at +100 mV (us)
+     - wake error (%)
+     - bandwidth, model / circuit (kHz)
+     - bandwidth error (%)
+     - output error at ±300 mV (%)
    * - tt
-     - 6.13 / 6.00
-     - 6.07 / 5.87
-     - 2.25
+     - 6.25 / 6.22
+     - 2.00
+     - 682 / 636
+     - 7.12
+     - 0.57
    * - slow
-     - 6.95 / 6.78
-     - 7.10 / 6.83
-     - 2.12
+     - 7.46 / 7.72
+     - 3.43
+     - 812 / 754
+     - 7.74
+     - 1.85
    * - fast
-     - 5.94 / 5.82
-     - 5.74 / 5.57
-     - 4.55
+     - 5.81 / 5.58
+     - 5.65
+     - 476 / 456
+     - 4.20
+     - 0.75
    * - slow_lowr
-     - 7.29 / 7.19
-     - 7.53 / 7.36
-     - 3.17
+     - 8.33 / 8.21
+     - 1.97
+     - 626 / 590
+     - 6.06
+     - 3.61
    * - fast_lowv
-     - 5.44 / 5.28
-     - 5.02 / 4.82
-     - 9.52
+     - 5.04 / 4.92
+     - 4.16
+     - 614 / 576
+     - 6.57
+     - 1.19
 
 The circuit's wake here is driven by a plain enable pulse through 1 kOhm.
 
-From ``make spectra``, with the model's parameters at tt: THD at 10 kHz against
-amplitude, and at 200 mVpp against frequency, beside the transistors.
+From ``make spectra`` on commit 601ebc2, with the model's parameters at tt:
+THD at 10 kHz against amplitude, and at 200 mVpp against frequency, beside the
+transistors (the thd_sweep runs of ``make curves``, extracted).
 
 .. list-table:: THD against amplitude at 10 kHz, tt (dB)
    :header-rows: 1
@@ -505,19 +688,19 @@ amplitude, and at 200 mVpp against frequency, beside the transistors.
      - 400
      - 500
    * - model
-     - -78.4
-     - -70.2
-     - -59.0
-     - -49.4
-     - -35.1
-     - -23.6
+     - -78.6
+     - -70.1
+     - -58.6
+     - -49.1
+     - -37.1
+     - -24.1
    * - transistors, extracted
      - -72.6
      - -65.8
-     - -57.0
-     - -49.0
-     - -37.4
-     - -24.7
+     - -57.1
+     - -49.3
+     - -38.0
+     - -24.9
 
 .. list-table:: Model THD against frequency at 200 mVpp, tt (dB)
    :header-rows: 1
@@ -532,26 +715,26 @@ amplitude, and at 200 mVpp against frequency, beside the transistors.
      - 100
      - 200
    * - model
-     - -84.1
-     - -72.9
-     - -64.8
-     - -59.0
-     - -53.0
-     - -45.3
-     - -40.1
-     - -36.2
+     - -69.3
+     - -67.9
+     - -63.7
+     - -58.6
+     - -52.9
+     - -45.2
+     - -40.0
+     - -36.4
 
-The model agrees with the transistors within 2.3 dB from 200 to 500 mVpp, where
-the battery cut-off and the slow loop near it set the distortion. Below
-200 mVpp it reads 4 to 6 dB low, because it leaves out the weak distortion of
-the copies. At 200 kHz it reaches -36.2 dB; the transistors were not simulated against
-frequency.
+The model agrees with the transistors within 1.5 dB from 200 to 500 mVpp, where
+the battery cut-off and the loop near it set the distortion. Below 200 mVpp it
+reads 4 to 6 dB low, because it leaves out the weak distortion of the copies.
+The transistors were not simulated against frequency.
 
 Curves
 ------
 
-All at tt on the extracted core, made by ``doc/plot_curves.py`` through
-``make curves`` (matplotlib needed), with the model's THD from ``make spectra``.
+All at tt on the extracted leaves, made by ``doc/plot_curves.py`` through
+``make curves`` on commit 601ebc2 (matplotlib needed), with the model's THD
+from ``make spectra``.
 
 .. image:: curve_gain_phase.png
    :width: 480
@@ -564,6 +747,3 @@ All at tt on the extracted core, made by ``doc/plot_curves.py`` through
 
 .. image:: curve_noise.png
    :width: 480
-
-.. image:: gm_core_layout.png
-   :width: 600

@@ -81,20 +81,9 @@ left_3 = draw.row([dummy, mpq, mpg, mpr, mpr, mpg, mpq, dummy], left_i - 1.5, Y3
 # RESISTOR ROW
 # R_b takes positions 1 4 5 8 and R_rep 2 3 6 7, both chains ending on top; 0 and 9 are dummies.
 SEGMENTS = {1: "RB1", 8: "RB2", 5: "RB3", 4: "RB4", 7: "RR1", 2: "RR2", 3: "RR3", 6: "RR4"}
-for position in range(10):
-    finger = ("resistors", SEGMENTS[position]) if position in SEGMENTS else None
-    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM,
-               finger=finger)
-links_low = [(1, 8, RES_LOW - 3.3), (7, 2, RES_LOW - 2.5), (3, 6, RES_LOW - 1.7), (5, 4, RES_LOW - 0.9)]
-links_high = [(8, 5, RES_TOP + 0.9), (2, 3, RES_TOP + 0.9)]
-for first, second, y in links_low:
-    for position in (first, second):
-        draw.pin(res_x(position), RES_LOW, y, 0.3)
-    draw.horizontal("Metal2", y, res_x(first), res_x(second))
-for first, second, y in links_high:
-    for position in (first, second):
-        draw.pin(res_x(position), RES_TOP, y, 0.3)
-    draw.horizontal("Metal2", y, res_x(first), res_x(second))
+LINKS_LOW = [(1, 8, 3.3), (7, 2, 2.5), (3, 6, 1.7), (5, 4, 0.9)]  # depth below the row
+LINKS_HIGH = [(8, 5, 0.9), (2, 3, 0.9)]  # height above it
+draw.resistor_row(res_x, SEGMENTS, LINKS_LOW, LINKS_HIGH, RES_BOTTOM, RES_LENGTH)
 ends = {"ns": (1, RES_TOP + 1.7), "vss": (4, RES_TOP + 2.5), "vref": (7, RES_TOP + 3.3), "vcm": (6, RES_TOP + 4.1)}
 for net, (position, y) in ends.items():
     draw.pin(res_x(position), RES_TOP, y, 0.3)

@@ -165,6 +165,23 @@ class Drawing:
                 x = self.upright(kind, w, l, x, y, nets, above, below, rail, finger) + gap
         return left
 
+    # RESISTOR ROW
+    # Ten rhigh segments of R's geometry at x(position), dummies at 0 and 9 (names maps a position to
+    # its segment). Each link joins two segments' ends on Metal2 at a depth below the row, or a
+    # height above it.
+    def resistor_row(self, x, names, links_low, links_high, bottom, length):
+        low, top = bottom - 0.28, bottom + length + 0.28  # contact strip centres
+        for position in range(10):
+            finger = ("resistors", names[position]) if position in names else None
+            self.place("rhigh", {"w": "1.4u", "l": f"{length}u", "b": 0, "Calculate": "R"}, x(position) - 0.7, bottom,
+                       finger=finger)
+        links = [(first, second, low, low - depth) for first, second, depth in links_low]
+        links += [(first, second, top, top + height) for first, second, height in links_high]
+        for first, second, end, y in links:
+            for position in (first, second):
+                self.pin(x(position), end, y, 0.3)
+            self.horizontal("Metal2", y, x(first), x(second))
+
     def tracks(self, nets, extend={}):
         for net, y in nets.items():
             xs = self.reach[round(y, 3)] + extend.get(net, [])

@@ -230,21 +230,9 @@ half(1, 2, -res_x(7), -res_x(6))
 # RESISTOR ROW
 # The chain ends (a and in) are on top, so the current alternates in direction from segment to segment.
 SEGMENTS = {1: "X1.R1", 8: "X1.R2", 5: "X1.R3", 4: "X1.R4", 7: "X2.R1", 2: "X2.R2", 3: "X2.R3", 6: "X2.R4"}
-for position in range(10):
-    finger = ("resistors", SEGMENTS[position]) if position in SEGMENTS else None
-    draw.place("rhigh", {"w": "1.4u", "l": f"{RES_LENGTH}u", "b": 0, "Calculate": "R"}, res_x(position) - 0.7, RES_BOTTOM,
-               finger=finger)
-
-links_low = [(1, 8, RES_LOW - 3.3), (7, 2, RES_LOW - 2.5), (3, 6, RES_LOW - 1.7), (5, 4, RES_LOW - 0.9)]
-links_high = [(8, 5, RES_TOP + 0.9), (2, 3, RES_TOP + 0.9)]
-for first, second, y in links_low:
-    for position in (first, second):
-        draw.pin(res_x(position), RES_LOW, y, 0.3)
-    draw.horizontal("Metal2", y, res_x(first), res_x(second))
-for first, second, y in links_high:
-    for position in (first, second):
-        draw.pin(res_x(position), RES_TOP, y, 0.3)
-    draw.horizontal("Metal2", y, res_x(first), res_x(second))
+LINKS_LOW = [(1, 8, 3.3), (7, 2, 2.5), (3, 6, 1.7), (5, 4, 0.9)]  # depth below the row
+LINKS_HIGH = [(8, 5, 0.9), (2, 3, 0.9)]  # height above it
+draw.resistor_row(res_x, SEGMENTS, LINKS_LOW, LINKS_HIGH, RES_BOTTOM, RES_LENGTH)
 
 # DUMMY SEGMENTS TO VSS
 tap_y = Y_T - 1.7

@@ -11,7 +11,7 @@ firmware, through the sequencer ``lingm_seq``, before each sample. It is
 delivered as one drawn macro of 165.25 um x 176.02 um with its LEF abstract.
 
 Unless a line says otherwise, every figure below comes from the sign-off run
-named in the README (``bash .ci/run`` on a clean clone of commit 27e2aaf).
+named in the README (``bash .ci/run`` on a clean clone of commit 871fff0).
 Figures marked extracted simulate gm_core, bias_tree and batt_bias as extracted
 from their drawings (capacitance only), joined by the schematic top; figures
 marked macro simulate the whole drawn lingm, top wiring included; figures

@@ -50,7 +50,7 @@ doc/failures.rst.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 27e2aaf beside the locked limits (2026-12-25, signoff 1.6c, 418 s with installs, empty HOME), from each configuration's spec/values.csv.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 871fff0 beside the locked limits (2026-12-25, signoff 1.6c, 389 s with installs, empty HOME), from each configuration's spec/values.csv; the commits after it change documentation only.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status, source |
 |---|---|---|---|---|---|---|---|---|

@@ -60,8 +60,8 @@ mkr = ("nmos", 3, 8, ("nrd", "gcasq", "vcm"))
 left_k = draw.row([dummy_k, mxq, mkr, dummy_k], RIGHT, Y2, 0.5, above_2, below_2, rail_2,
                   fingers=[None, ("cascodes", "MXQ"), ("cascodes", "MKR"), None])
 left_s = draw.row([msnq, msw], left_k - 1.5, Y2, 0.5, above_2, below_2, rail_2)
-left_2 = draw.row([dummy, mng, mnr, mnr, mng, dummy], left_s - 1.5, Y2, 0.5, above_2, below_2, rail_2,
-                  fingers=[None] + [("nmos_copies", name) for name in ("MNGa", "MNRa", "MNRb", "MNGb")] + [None])
+draw.row([dummy, mng, mnr, mnr, mng, dummy], left_s - 1.5, Y2, 0.5, above_2, below_2, rail_2,
+         fingers=[None] + [("nmos_copies", name) for name in ("MNGa", "MNRa", "MNRb", "MNGb")] + [None])
 
 # PMOS COPIES
 # MPQ, MPG and MPR interdigitated A B C C B A between dummies, MPI and the switch beside them.

@@ -312,3 +312,12 @@ while the model settles at 98.8 and -99.2 mV at tt, so every positive sample
 missed once settled, and at 6 us the wake's overshoot happened to pass through
 the band. The bench now takes the model's own settled outputs after the
 longest count and judges each sample against them (commit 7e0ef2a).
+
+out_of_reach given as text
+--------------------------
+
+input_noise's ``out_of_reach`` first held the three attempts as sentences. The
+clean-clone sign-off of commit 27e2aaf reported the row as an error ("there is
+no file attempt 1, ..."), because signoff takes each record as a file. The
+attempts are now three records in doc/attempts, named by the row (commit
+d834002), and the row reads as an open failure with its figure.

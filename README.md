@@ -50,7 +50,7 @@ doc/failures.rst.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 871fff0 beside the locked limits (2026-12-25, signoff 1.6c, 389 s with installs, empty HOME), from each configuration's spec/values.csv; the commits after it change documentation only.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 871fff0 beside the locked limits (2026-12-25, signoff 1.6c, 389 s with installs, empty HOME), from each configuration's spec/values.csv; the commits after it change documentation only, but for one that drops an unused variable from layout/batt_bias.py and draws the same GDS.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status, source |
 |---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,8 @@ count of clock cycles, and drops en at the edge after sampled, which also
 abandons a wake in progress. en and ready are flip-flop outputs. Its testbench
 drives the model in Icarus Verilog and Verilator at both clock ends, a reset
 test in Icarus counts unknown outputs, and flow/run_flow.sh takes it through
-the stock OpenROAD flow on ihp-sg13g2 at 8 MHz (84 cells), then runs the same
+the stock OpenROAD flow on ihp-sg13g2 at 8 MHz (84 cells in the flow run of
+commit 63089eb, the same RTL), then runs the same
 testbench on the routed netlist and checks that en and ready come from
 flip-flops. In the wake bench the sequencer runs as event-driven logic through
 ngspice's d_cosim at 8 MHz, with only its en buffer (the kit's sg13g2_buf_1 on
@@ -156,7 +157,8 @@ NMOS copies and the cascodes; in batt_bias MA at the centre of 26 MB fingers,
 MPQ, MPG and MPR as A B C C B A, MNG and MNR as A B B A, MXQ and MKR, and R_b
 with R_rep in one row; in bias_tree MN0 and MN1. Each script names its
 groups beside its GDS. Besides the kit's DRC, which signoff runs, `make rules`
-measures three rules on every drawn GDS with the project's own scripts:
+measures three rules on every drawn GDS with the project's own scripts, with
+these results in the run above:
 LU.b (rules/lu_b.py, largest distance from N+ active to a substrate tie
 12.3 um), the space beside wide metal (rules/wide_metal.py, no violation) and
 the cover of plate and strap metal over each matched group

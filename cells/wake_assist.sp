@@ -43,7 +43,7 @@ XMPD19 pd nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * stops and gpq does not dip. An NMOS from gpq had 0.39 V of gate drive at ss and 0 C and
 * passed almost nothing there.
 XMXS xe pull pd vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMXE xd en_b xe vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; off while disabled, so xd stays at vdd: with xd pulled low the fingers leaked 3.5 nA at ff and 70 C
+XMXEN xd en_b xe vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; off while disabled, so xd stays at vdd: with xd pulled low the fingers leaked 3.5 nA at ff and 70 C
 XMXa xd gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; MPQ's fingers
 XMXb xd gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMXc xd gpq vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u

@@ -62,7 +62,7 @@ left_c1 = draw.row([dummy, (pmos, 1, 4, ("vdd", "pb", "t1")), (pmos, 1, 4, ("vdd
                     (pmos, 0.5, 0.5, ("von", "t2", "l2")),       # MD2p
                     (pmos, 1, 0.5, ("von", "hold", "assist_b")),  # MB2p
                     (pmos, 2, 0.5, ("von", "assist_b", "assist")),  # MB3p
-                    (pmos, 2, 1, ("xd", "en_b", "xe"))],         # MXE
+                    (pmos, 2, 1, ("xd", "en_b", "xe"))],         # MXEN
                    RIGHT, Y_C1, 0.5, above_c1, below_c1, rail_c,
                    fingers=[None, ("timer", "MT1"), ("timer", "MT2"), None, None, None, None, None, None, None])
 

@@ -452,3 +452,15 @@ each: vdd against vss on Metal2, where the vss stub ran under the vdd edge.
 They went with the TopMetal1 rings (commit 0620ee1). The abstract without
 Magic's ``-hide`` cut-outs also routed cleanly, so the planted abstract fault
 is the top pins ending 4.5 um short of the edge instead (commit 9737ee7).
+
+Two devices of wake_assist with one SPICE name
+----------------------------------------------
+
+wake_assist named its landing enable XMXE and one of the ten landing fingers
+XMXe. ngspice takes instance names without case, so every run of lingm built
+from cells/ stopped with "device already exists". No bench saw it, since each
+simulates wake_assist as extracted, and LVS compares connectivity, not names.
+The enable is now XMXEN, with the same drawing, and the configuration
+lingm_schematic runs lingm from its schematics alone at tt, where the row
+schematic_gain failed before the rename and read -0.074 dB after it
+(commit 13a7703).

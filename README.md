@@ -50,26 +50,35 @@ doc/failures.rst.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 871fff0 beside the locked limits (2026-12-25, signoff 1.6c, 389 s with installs, empty HOME), from each configuration's spec/values.csv; the commits after it change documentation only, but for one that drops an unused variable from layout/batt_bias.py and draws the same GDS.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit 3081ef0 beside the locked limits (2026-12-25, signoff 1.6c, 29 min 49 s with installs, empty HOME), from each configuration's spec/values.csv. The commits after it change the README only.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status, source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | ±0.5 | dB | -0.086 |  |  |  |  | met, extracted leaves |
-| function | ±0.5 | dB | -0.086 | -0.106 | -0.116 | -0.153 | -0.103 | met, extracted leaves |
-| function_mismatch (own) | ±0.5 each of 30 | dB |  | -0.259 to 0.111 |  | -0.292 to 0.045 |  | met, extracted leaves |
-| thd | ≤ -36 | dB | -57.1 | -56.2 | -56.5 | -55.6 | -54.8 | met, extracted leaves |
-| core_thd (gm_core) | ≤ -36 | dB | -57.1 | -56.2 | -56.5 |  |  | met, extracted leaves |
-| macro_thd (lingm_macro) | ≤ -36 | dB | -57.1 | -56.2 | -56.5 |  |  | met, extracted macro |
-| gain | ±0.5 | dB | -0.075 | -0.093 | -0.106 | -0.136 | -0.091 | met, extracted leaves |
-| bandwidth | ≥ 250 | kHz | 635.4 | 752.5 | 455.6 | 588.8 | 575.2 | met, extracted leaves |
-| settle | ≤ 25 | us | 6.22 | 7.72 | 5.58 | 8.21 | 4.92 | met, extracted leaves, sequencer in d_cosim |
+| function | ±0.5 | dB | -0.086 | -0.106 | -0.117 | -0.153 | -0.106 | met, extracted leaves |
+| function_mismatch (own) | ±0.5 each of 30 | dB |  | -0.275 to 0.049 |  | -0.303 to -0.010 |  | met, extracted leaves |
+| schematic_gain (own, lingm_schematic) | ±0.5 | dB | -0.074 |  |  |  |  | met, schematic of every block |
+| thd | ≤ -36 | dB | -57.0 | -56.1 | -56.3 | -55.5 | -54.5 | met, extracted leaves |
+| core_thd (gm_core) | ≤ -36 | dB | -57.0 | -56.1 | -56.3 |  |  | met, extracted leaves |
+| macro_thd (lingm_macro) | ≤ -36 | dB | -57.0 | -56.1 | -56.3 |  |  | met, extracted macro |
+| gain | ±0.5 | dB | -0.075 | -0.093 | -0.106 | -0.136 | -0.093 | met, extracted leaves |
+| bandwidth | ≥ 250 | kHz | 622.3 | 725.8 | 453.4 | 580.2 | 566.7 | met, extracted leaves |
+| settle | ≤ 25 | us | 6.10 | 6.69 | 5.85 | 6.55 | 5.98 | met, extracted leaves, sequencer in d_cosim |
+| wake_overshoot (own) | ≤ 10 | % | 3.38 | 5.09 | 3.15 | 5.04 | 3.91 | met, extracted leaves, sequencer in d_cosim |
+| wake_mismatch (own) | ≤ 8 each of 30 | us |  |  |  | 6.36 to 6.80 |  | met, extracted leaves, sequencer in d_cosim |
 | power | ≤ 8 | uW | 5.16 |  |  |  |  | met, extracted leaves |
-| idd_off | ≤ 20 | nA |  |  | 14.9 |  |  | met, extracted leaves |
-| offset | ±15 (3σ, 30 runs) | mV | -10.05 / 8.17 |  |  |  |  | met, extracted leaves |
-| phase_margin | ≥ 45 | deg | 64.6 | 57.8 | 73.2 | 68.7 | 64.8 | met, extracted leaves |
-| model_wake | ≤ 15 | % | 2.00 | 3.43 | 5.65 | 1.97 | 4.16 | met, model against extracted leaves |
-| model_bandwidth (own) | ≤ 15 | % | 7.12 | 7.74 | 4.20 | 6.06 | 6.57 | met, model against extracted leaves |
-| model_output_300mv (own) | ≤ 15 | % | 0.57 | 1.85 | 0.75 | 3.61 | 1.19 | met, model against extracted leaves |
+| idd_off | ≤ 20 | nA |  |  | 15.8 |  |  | met, extracted leaves |
+| offset | ±15 (3σ, 30 runs) | mV | -9.06 / 10.77 |  |  |  |  | met, extracted leaves, trim codes at zero |
+| offset_trimmed (own) | ±1 (3σ, 30 runs) | mV | -0.53 / 0.68 |  |  |  |  | met, extracted leaves |
+| trim_range (own) | ≥ 15 | mV | 18.46 | 17.81 | 19.13 | 15.88 | 21.07 | met, extracted leaves |
+| trim_step (own) | ≤ 0.75 | mV | 0.603 | 0.587 | 0.647 | 0.519 | 0.710 | met, extracted leaves |
+| dac_step (own, trim_dac) | 0.55 to 0.668 | % of I_Q | 0.588 | 0.583 | 0.593 |  |  | met, extracted trim_dac and bias blocks |
+| release_time (own, wake_assist) | 1.8 to 3.4 | us | 2.84 | 3.33 | 2.25 |  |  | met, extracted wake_assist, bias blocks and gm_core |
+| phase_margin | ≥ 45 | deg | 64.7 | 57.8 | 73.3 | 68.8 | 64.7 | met, extracted leaves |
+| model_wake | ≤ 15 | % | 9.16 | 14.38 | 6.02 | 5.01 | 12.06 | met, model against extracted leaves |
+| model_bandwidth (own) | ≤ 15 | % | 7.58 | 8.84 | 4.05 | 6.40 | 6.57 | met, model against extracted leaves |
+| model_output_300mv (own) | ≤ 15 | % | 0.56 | 1.86 | 0.99 | 3.61 | 1.55 | met, model against extracted leaves |
+| model_trim (own) | ≤ 15 | % | 0.59 | 0.68 | 0.05 | 0.67 | 0.14 | met, model against extracted leaves |
 | seq_bench | 0 failures |  | 0 |  |  |  |  | met, RTL and model |
 | seq_reset | 0 unknown |  | 0 |  |  |  |  | met, RTL |
 | flow_violations | 0 |  | 0 |  |  |  |  | met, OpenROAD flow |
@@ -77,39 +86,37 @@ Figures of the sign-off run `bash .ci/run` on a clean clone of commit 871fff0 be
 | slack_fast | ≥ 0 | ns | 0.183 |  |  |  |  | met, OpenROAD flow at 8 MHz |
 | gate_bench (own) | 0 failures |  | 0 |  |  |  |  | met, routed netlist in Icarus |
 | outputs_from_flops (own) | 0 |  | 0 |  |  |  |  | met, routed netlist |
-| wake_fast | ≤ 8 (stretch) | us | 6.22 | 7.72 | 5.58 | 8.21 | 4.92 | unmet at slow_lowr, extracted leaves |
-| thd_300mv | ≤ -40 (stretch) | dB | -49.3 | -48.2 | -48.9 | -45.3 | -47.6 | met, extracted leaves |
+| route_placements (own, lingm_macro) | 0 of 8 |  | 0 |  |  |  |  | met, LEF in OpenROAD |
+| route_violations (own, lingm_macro) | 0 |  | 0 |  |  |  |  | met, LEF in OpenROAD |
+| route_unconnected (own, lingm_macro) | 0 |  | 0 |  |  |  |  | met, LEF in OpenROAD |
+| wake_fast | ≤ 8 (stretch) | us | 6.10 | 6.69 | 5.85 | 6.55 | 5.98 | met, extracted leaves, sequencer in d_cosim |
+| thd_300mv | ≤ -40 (stretch) | dB | -49.2 | -48.1 | -48.9 | -45.2 | -47.4 | met, extracted leaves |
 | battery_voltage (own) | 85 to 115 | mV | 101.2 | 98.3 | 102.9 | 87.7 | 112.3 | met, extracted bias blocks (lingm and batt_bias) |
 | tail_current (own, bias_tree) | 0.34 to 0.46 | uA | 0.393 | 0.377 | 0.404 |  |  | met, extracted bias_tree |
-| headroom_m2 (own) | ≥ 100 | mV | 222.8 | 161.1 | 286.6 | 153.6 | 201.7 | met, extracted leaves |
-| headroom_m1 (own) | ≥ 100 | mV | 234.0 | 162.2 | 316.9 | 171.7 | 210.2 | met, extracted leaves |
-| rhigh_noise (own) | 0.9 to 1.01 |  | 0.995 | 0.994 | 0.995 | 0.994 | 0.992 | met, extracted leaves |
-| input_noise (own, plan's budget) | ≤ 300 | nV/√Hz | 419 | 437 | 414 | 382 | 462 | unmet, out of reach after three recorded attempts, pending |
+| headroom_m2 (own) | ≥ 100 | mV | 222.7 | 161.1 | 285.8 | 153.6 | 200.7 | met, extracted leaves |
+| headroom_m1 (own) | ≥ 100 | mV | 234.0 | 162.2 | 316.4 | 171.7 | 209.4 | met, extracted leaves |
+| rhigh_noise (own) | 0.9 to 1.01 |  | 0.995 | 0.994 | 0.994 | 0.994 | 0.992 | met, extracted leaves |
+| input_noise (own, plan's budget) | ≤ 300 | nV/√Hz | 419 | 437 | 414 | 382 | 463 | unmet, out of reach after three recorded attempts, pending |
 
-- Verdicts: batt_bias, bias_tree, gm_core and lingm_macro ended in `SIGNOFF PASS`
-  (each with DRC clean and an LVS match; lingm_macro's LEF passed as well).
-  lingm ended in `SIGNOFF OPEN`: every row of the specification is met, its
-  four faults are caught, and the one open item is the project's own
-  input_noise, listed in signoff/pending. The lock item passed in every
-  configuration.
-- "Extracted leaves" means that gm_core, bias_tree and batt_bias were each
-  simulated as extracted from their drawings (capacitance only), joined by
-  cells/lingm.sp; values.csv calls these runs configured, or schematic where
-  the kit's en buffer takes part. "Extracted macro" is the whole lingm as
-  drawn, top wiring included.
-- The offset cell gives the mean less and plus three sigmas of 30 seeded runs;
-  function_mismatch gives the lowest and highest of 30 seeded runs at each
-  corner; phase_margin is the smallest over both units, vd = 0 and ±100 mV,
-  and loads of 0.2 and 1 pF.
+- Verdicts: batt_bias, bias_tree, gm_core, lingm_macro, lingm_schematic,
+  trim_dac and wake_assist ended in `SIGNOFF PASS` (each drawn one with DRC
+  clean and an LVS match; lingm_macro's LEF passed as well). lingm ended in
+  `SIGNOFF OPEN`: every row of the specification is met, its six faults are
+  caught, and the one open item is the project's own input_noise, listed in
+  signoff/pending. The lock item passed in every configuration.
+- "Extracted leaves" means that gm_core, bias_tree, batt_bias, wake_assist
+  and both trim_dac were each simulated as extracted from their drawings
+  (capacitance only), joined by cells/lingm.sp; values.csv calls these runs
+  configured, or schematic where the kit's en buffer takes part. "Extracted
+  macro" is the whole lingm as drawn, top wiring included. "Schematic of every
+  block" is lingm built from cells/*.sp alone, with no layout.
+- The offset cells give the mean less and plus three sigmas of 30 seeded runs;
+  function_mismatch and wake_mismatch give the lowest and highest of 30 seeded
+  runs at each corner; phase_margin is the smallest over both units, vd = 0
+  and ±100 mV, and loads of 0.2 and 1 pF.
 - The slack rows are the worst of setup and hold at the flow's slow (1.08 V,
   125 C) and fast (1.32 V, -40 C) Liberty corners at 8 MHz with a 5 % derate;
   both are hold. The flow's power estimate at 8 MHz is 12.2 uW.
-- wake_fast, a stretch row that gates nothing, misses 8 us at slow_lowr by
-  0.21 us since the bias blocks were drawn (failure notes, "Wake over the 8 us
-  stretch at slow_lowr").
-- The wake bench also prints the overshoot of outp beyond its final step,
-  which no row judges: 53.4 % at tt, 53.2 % at slow, 44.8 % at fast, 39.3 % at
-  slow_lowr and 60.2 % at fast_lowv.
 
 ![gain and phase](doc/curve_gain_phase.png) ![THD against amplitude](doc/curve_thd.png)
 ![wake](doc/curve_wake.png) ![input noise](doc/curve_noise.png)
@@ -162,7 +169,7 @@ these results in the run above:
 LU.b (rules/lu_b.py, largest distance from N+ active to a substrate tie
 12.3 um), the space beside wide metal (rules/wide_metal.py, no violation) and
 the cover of plate and strap metal over each matched group
-(rules/cover.py, spread 0 in all 17 groups of the macro).
+(rules/cover.py, spread 0 in all 26 groups of the macro).
 
 ## Delivered views
 
@@ -178,16 +185,19 @@ the cover of plate and strap metal over each matched group
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of
-the project, and the check named must then fail. All five were caught in the
+the project, and the check named must then fail. All eight were caught in the
 run above.
 
 | fault | slip | check that catches it |
 |---|---|---|
 | crossed_outputs | gm_core's outputs crossed where lingm instantiates it, so outp carries -vd/R | lingm function_tt (gain printed as failing when outp is not within 45 degrees of vd) |
 | nb_switch_polarity | bias_tree's nb pull-down gated by en in its schematic and its drawing (rebuilt by `make gds`), so both tails stay dead when enabled | lingm settle (the run length is printed when outp - vcm misses the window a working part can reach) |
-| bias_left_on | lingm ties the enables of bias_tree and batt_bias to vdd, so the bias is already up at en | lingm model_wake (the model's bias comes from the blocks' own wake, so its wake read 29 to 37 % longer than the faulted circuit's in the run above) |
+| bias_left_on | lingm ties the enables of bias_tree and batt_bias to vdd, so the bias stays up while disabled | lingm idd_off (2793 nA at fast in the run above) |
+| timer_mirror_from_nb | lingm feeds the wake assist's timer mirrors from nb instead of pb, so the hold switches let go before the tied gates have landed | lingm model_wake (45 to 61 % in the run above, since the model's release comes from the assist on its own bias lines) |
 | ready_one_count_early | the sequencer's count ends one edge early, so ready rises one edge early | lingm seq_bench |
+| trim_sign_swapped | the far ends of trim_dac's two sign switches swapped in its schematic and its drawing (rebuilt by `make gds`), so every code moves its output the wrong way | lingm offset_trimmed |
 | resistor_strings_joined | in the layout script, unit 1's upper resistor link lands on a segment of unit 2 (rebuilt by `make gds`) | gm_core lvs |
+| pins_short_of_edge | the top edge's signal pins end 4.5 um inside the macro's edge, so Magic's abstract obstructs their way out | lingm_macro route_placements (8 of 8 in the run above) |
 
 ## Sign-off
 
@@ -195,7 +205,8 @@ The project needs the `signoff` command (installed on the design machines,
 not part of this repository). It runs the benches in benches/ at the corners of
 the locked specification (copied to signoff/*.limits.toml), holds each figure
 to its limit, and for the drawn configurations (gm_core, bias_tree, batt_bias,
-lingm_macro) checks DRC, LVS and the LEF and extracts the layout. Only
+wake_assist, trim_dac, lingm_macro) checks DRC, LVS and the LEF and extracts
+the layout. lingm_schematic runs lingm from its schematics alone. Only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending, which is printed before
 every run.

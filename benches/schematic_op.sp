@@ -1,7 +1,8 @@
 lingm schematic_op: operating points of the whole circuit from its schematics
 .param ton=0 cload=0.2p enable_low={vdig}
-Vsp sp 0 0.5
-Vsn sn 0 0.5
+.param vdiff=0
+Vsp sp 0 {0.5+vdiff/2}
+Vsn sn 0 {0.5-vdiff/2}
 .include $ROOT/benches/lingm_fixture.inc
 .save v(outp) v(outn)
 
@@ -14,11 +15,11 @@ echo "outp_op_mv = $&outp_mv"
 echo "outn_op_mv = $&outn_mv"
 
 * vd = +20 mV and -20 mV; R_L = R gives unity gain, and a dead or inverted circuit reads -99
-alter vsp 0.51
-alter vsn 0.49
+alterparam vdiff = 0.02
+reset
 op
-alter vsp 0.49
-alter vsn 0.51
+alterparam vdiff = -0.02
+reset
 op
 let high = op2.v(outp)
 let low = op3.v(outp)

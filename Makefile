@@ -1,7 +1,11 @@
 CONFIG := signoff/lingm.toml
 BENCHES := func thd thd300 ac wake power pd offset loop bias headroom seq flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed module to the temp folder under a fixed name
+# and deletes it after loading, so two builds that share /tmp can lose each other's via_stack:
+# each checkout keeps its own.
+PCELL_TMP := $(CURDIR)/build/tmp
+KLAYOUT := mkdir -p $(PCELL_TMP) && TMPDIR=$(PCELL_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/lingm_seq_cosim
 # drawn cells: their GDS for make rules, their pictures for make plots

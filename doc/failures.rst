@@ -464,3 +464,17 @@ The enable is now XMXEN, with the same drawing, and the configuration
 lingm_schematic runs lingm from its schematics alone at tt, where the row
 schematic_gain failed before the rename and read -0.074 dB after it
 (commit 13a7703).
+
+Two builds of the kit's PCells in one temp folder
+-------------------------------------------------
+
+The sign-off of lingm builds its two layout faults in copies of the project,
+side by side. IHP's PCell library writes each preprocessed module, such as
+via_stack, to the temp folder under a fixed name and deletes it once loaded,
+so one build deleted the file that the other was about to load. That build
+drew no via_stack and stopped with "'NoneType' object has no attribute
+'cell_index'", and the fault nb_switch_polarity counted as a failed build.
+Four KLayout runs at once in one temp folder lost a module in 5 of 32 tries,
+and none in 32 with a folder each. make now gives KLayout the checkout's own
+build/tmp, and the drawing scripts name the PCell that the library did not
+give.

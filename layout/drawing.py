@@ -43,6 +43,8 @@ class Drawing:
 
     def place(self, pcell, params, x, y, rotation=0, finger=None):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit's library SG13_dev gave no {pcell}; its loading errors are printed above")
         trans = self.mirror * pya.DTrans(rotation, False, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         if finger:

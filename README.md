@@ -50,7 +50,7 @@ doc/failures.rst.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit 920816d beside the locked limits (2026-12-25, signoff 1.6c, 30 min 23 s with installs, empty HOME), from each configuration's spec/values.csv. The commits after it change the README only.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit bf34bce beside the locked limits (2026-12-25, signoff 1.6c, 30 min 4 s with installs, empty HOME), from each configuration's spec/values.csv. The commits after it change the README only.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status, source |
 |---|---|---|---|---|---|---|---|---|

@@ -53,7 +53,7 @@ XRR3 rr2 rr3 vss rhigh w=1.4u l=48.4u b=0
 XRR4 rr3 vcm vss rhigh w=1.4u l=48.4u b=0
 XMNRa nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; sized as MNB, two fingers
 XMNRb nrd gnq vss vss sg13_lv_nmos w=8u l=6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMKR vcm gcasq nrd vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; cascode as MKB, so the vcm pin carries only mismatch current
+XMKR vcm gcasq nrd vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; cascode as MKB: MNR's drain sits at gnq as MNG's does, so the vcm pin takes only a few nA
 
 * POWER DOWN
 XMSPQ gpq en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, en above vdd keeps it off

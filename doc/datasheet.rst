@@ -423,7 +423,7 @@ With both codes at -15 it settles within 6.69 us at the nominal corners and
 6.80 us over the 30 samples. Trimmed parts with sinking codes and the inputs at
 the top of the common-mode window were seen to need more than 10 us at the slow
 corners, so for a trimmed part we recommend the count for 25 us (200 at 8 MHz),
-which the specification's settle limit of 25 us covers. At 32.768 kHz a count
+which is also the specification's settle limit. At 32.768 kHz a count
 of 1 already waits 30.5 us. The wake bench programs 200 counts at 8 MHz.
 
 Offset trim

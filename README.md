@@ -60,7 +60,7 @@ doc/design_review.rst and the failures met on the way in doc/failures.rst.
 
 ## Results
 
-Figures of the sign-off run `bash .ci/run` on a clean clone of commit bf34bce beside the locked limits (2026-12-25, signoff 1.6c, 30 min 4 s with installs, empty HOME), from each configuration's spec/values.csv. The commits after it change the README only.
+Figures of the sign-off run `bash .ci/run` on a clean clone of commit fc85ce8 beside the locked limits (2026-12-25, signoff 1.6c, 29 min 35 s with installs, empty HOME), from each configuration's spec/values.csv. They are byte-identical to the run on bf34bce, which the datasheet and the design note name. The commits after it change documents only.
 
 | row | limit | unit | tt | slow | fast | slow_lowr | fast_lowv | status, source |
 |---|---|---|---|---|---|---|---|---|

@@ -106,7 +106,7 @@ Figures of the sign-off run `bash .ci/run` on a clean clone of commit fc85ce8 be
 | headroom_m2 (own) | ≥ 100 | mV | 222.7 | 161.1 | 285.8 | 153.6 | 200.7 | met, extracted leaves |
 | headroom_m1 (own) | ≥ 100 | mV | 234.0 | 162.2 | 316.4 | 171.7 | 209.4 | met, extracted leaves |
 | rhigh_noise (own) | 0.9 to 1.01 |  | 0.995 | 0.994 | 0.994 | 0.994 | 0.992 | met, extracted leaves |
-| input_noise (own, plan's budget) | ≤ 300 | nV/√Hz | 419 | 437 | 414 | 382 | 463 | unmet, out of reach after three recorded attempts, pending |
+| input_noise (own, plan's budget) | ≤ 300 | nV/√Hz | 419 | 437 | 414 | 382 | 463 | unmet, extracted leaves; out of reach after three recorded attempts, pending |
 
 - Verdicts: batt_bias, bias_tree, gm_core, lingm_macro, lingm_schematic,
   trim_dac and wake_assist ended in `SIGNOFF PASS` (each drawn one with DRC
